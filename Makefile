@@ -1,0 +1,74 @@
+# ------------------------------------------------------------------
+# Makefile    builds and checks the ivsleep library
+# ------------------------------------------------------------------
+# make          every view of the library, into build/
+# make check    views, extraction, tests and the whole sign-off run
+# make update   copies the built views over the committed ones
+
+CELLS   := ivsleep_tap ivsleep_header_8 ivsleep_headerhvt_8 ivsleep_ssinv_8
+PYTHON  ?= python3
+MAGIC   := magic -dnull -noconsole -rcfile tech/ivsleep.magicrc
+SIGNOFF := signoff/ivsleep.toml
+TIMED   := tech/timed.sh
+
+.PHONY: all views setup template mag lef spice extract test signoff check update clean
+
+all: setup views
+
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e '.[test]'
+
+# ---- views -------------------------------------------------------
+views: template mag lef spice build/spec/ivsleep.spec.toml
+
+template:
+	$(PYTHON) -m ivsleep.template tcl template/ivsleep_16t.yaml build/template/ivsleep_16t.tcl
+	$(PYTHON) -m ivsleep.template site-lef template/ivsleep_16t.yaml build/tech/ivsleep_16t.lef
+
+mag: template
+	@for cell in $(CELLS); do \
+	    $(MAGIC) cells/$$cell/$$cell.tcl > build/mag.$$cell.log 2>&1 || exit 1; \
+	    test -s build/mag/$$cell.mag || { echo "no layout for $$cell, see build/mag.$$cell.log"; exit 1; }; \
+	done
+
+lef: mag
+	@for cell in $(CELLS); do \
+	    CELL=$$cell $(MAGIC) tech/lef.tcl > build/lef.$$cell.log 2>&1 || exit 1; \
+	    test -s build/lef/$$cell.lef || { echo "no LEF for $$cell, see build/lef.$$cell.log"; exit 1; }; \
+	done
+
+spice:
+	@for cell in $(CELLS); do sh tech/netlist.sh $$cell build/spice || exit 1; done
+
+build/spec/ivsleep.spec.toml: spec.yaml ivsleep/spec.py
+	@mkdir -p build/spec
+	$(PYTHON) -m ivsleep.spec spec.yaml $@
+
+# ---- checks ------------------------------------------------------
+extract: views
+	signoff extract $(SIGNOFF)
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	signoff run $(SIGNOFF)
+
+check: setup
+	@$(TIMED) views   $(MAKE) --no-print-directory views
+	@$(TIMED) extract $(MAKE) --no-print-directory extract
+	@$(TIMED) pytest  $(MAKE) --no-print-directory test
+	@$(TIMED) signoff $(MAKE) --no-print-directory signoff
+	@cat build/stages.txt
+
+# ---- committed views ---------------------------------------------
+update: views
+	cp build/tech/ivsleep_16t.lef tech/ivsleep_16t.lef
+	cp build/spec/ivsleep.spec.toml signoff/ivsleep.spec.toml
+	@for cell in $(CELLS); do \
+	    cp build/mag/$$cell.mag cells/$$cell/$$cell.mag; \
+	    cp build/lef/$$cell.lef lef/$$cell.lef; \
+	done
+
+clean:
+	rm -rf build

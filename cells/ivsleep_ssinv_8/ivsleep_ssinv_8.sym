@@ -1,0 +1,47 @@
+v {xschem version=3.4.7 file_version=1.2
+* ------------------------------------------------------------------
+* ivsleep_ssinv_8.sym    sleepy-stack inverter symbol
+* ------------------------------------------------------------------
+}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -60 -60 60 -60 {}
+L 4 -60 60 60 60 {}
+L 4 -60 -60 -60 60 {}
+L 4 60 -60 60 60 {}
+L 4 -80 -20 -60 -20 {}
+L 4 -80 20 -60 20 {}
+L 4 -80 40 -60 40 {}
+L 4 60 0 80 0 {}
+L 4 -40 -80 -40 -60 {}
+L 4 0 -80 0 -60 {}
+L 4 40 -80 40 -60 {}
+L 4 0 60 0 80 {}
+L 4 -10 -15 -10 15 {}
+L 4 -10 -15 15 0 {}
+L 4 -10 15 15 0 {}
+B 5 -82.5 -22.5 -77.5 -17.5 {name=A dir=in}
+B 5 -82.5 17.5 -77.5 22.5 {name=SLEEP dir=in}
+B 5 -82.5 37.5 -77.5 42.5 {name=SLEEP_B dir=in}
+B 5 -42.5 -82.5 -37.5 -77.5 {name=KVDD dir=inout}
+B 5 -2.5 -82.5 2.5 -77.5 {name=VDD dir=inout}
+B 5 -2.5 77.5 2.5 82.5 {name=VGND dir=inout}
+B 5 37.5 -82.5 42.5 -77.5 {name=VPWR dir=inout}
+B 5 77.5 -2.5 82.5 2.5 {name=Y dir=out}
+A 4 19 0 4 360 360 {}
+T {A} -55 -27 0 0 0.15 0.15 {}
+T {SLEEP} -55 13 0 0 0.15 0.15 {}
+T {SLEEP_B} -55 33 0 0 0.15 0.15 {}
+T {Y} 55 -7 0 1 0.15 0.15 {}
+T {KVDD} -40 -55 0 0 0.15 0.15 {hcenter=true}
+T {VDD} 0 -55 0 0 0.15 0.15 {hcenter=true}
+T {VPWR} 40 -55 0 0 0.15 0.15 {hcenter=true}
+T {VGND} 0 42 0 0 0.15 0.15 {hcenter=true}
+T {@name} 65 -75 0 0 0.2 0.2 {}
+T {@symname} 10 65 0 0 0.2 0.2 {layer=13}

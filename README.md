@@ -1,0 +1,51 @@
+# ivsleep
+
+ivsleep is a SKY130 standard-cell library for power-gated domains that must
+still run fast. It holds header switches, always-on buffers, a retention
+flip-flop and the plain, forced-stack and sleepy-stack logic behind them, on
+a 16-track row of its own (site ivsleep_16t, 0.46 um by 5.44 um). Every cell
+is drawn by a Magic Tcl generator from the row template and has an xschem
+schematic.
+
+## 1. Set-up
+
+A machine of the project's kind (the chip image, with Magic, Netgen, xschem,
+ngspice, KLayout and the sky130A PDK under PDK_ROOT) needs nothing else. Each
+command below installs the Python packages that it needs with pip.
+
+| Command      | What it does |
+|--------------|--------------|
+| `make`       | builds every view of the library into build/ |
+| `make check` | builds the views, extracts the cells, runs pytest and runs `signoff run signoff/ivsleep.toml` whole |
+
+`make check` is the test command, and .ci/run calls it. It prints the time
+that each stage took.
+
+The project needs the `signoff` command, which judges what the project has
+built. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+every failing item stands in signoff/pending with its reason, and that list
+also names every cell, bench, fault and corner that is not built yet.
+
+## 2. Layout of the repository
+
+The folders are given in the following table.
+
+| Folder     | Contents |
+|------------|----------|
+| template/  | row template (ivsleep_16t.yaml) and the Magic drawing procedures |
+| cells/     | one folder for each cell: schematic, symbol, layout generator and its generated .mag |
+| tech/      | site LEF, Magic, Netgen and xschem set-up pointing into PDK_ROOT |
+| ivsleep/   | Python package: template reader, spec writer |
+| lef/       | LEF abstracts written by Magic |
+| signoff/   | sign-off configuration, locked limits, pending list |
+| tests/     | pytest, tests/cases/ (inputs written here), tests/faults/ (fault patches) |
+| doc/       | design review table, hand checks |
+
+Views in lef/, tech/ivsleep_16t.lef and cells/*/*.mag are generated. `make
+update` copies fresh ones over them, and signoff's rebuilt check compares them
+with a fresh build.
+
+## 3. Tools
+
+The flow uses the tools named in the plan. Netgen is driven by signoff's own
+LVS, because the OpenROAD flow's `make lvs` cannot read the kit's CDL.
