@@ -11,7 +11,7 @@ MAGIC   := magic -dnull -noconsole -rcfile tech/ivsleep.magicrc
 SIGNOFF := signoff/ivsleep.toml
 TIMED   := tech/timed.sh
 
-.PHONY: all views setup template mag lef spice extract test signoff check update clean
+.PHONY: all views setup template mag gds lef spice extract test signoff check update clean
 
 all: setup views
 
@@ -19,7 +19,7 @@ setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e '.[test]'
 
 # ---- views -------------------------------------------------------
-views: template mag lef spice build/spec/ivsleep.spec.toml
+views: template mag gds lef spice build/spec/ivsleep.spec.toml
 
 template:
 	$(PYTHON) -m ivsleep.template tcl template/ivsleep_16t.yaml build/template/ivsleep_16t.tcl
@@ -29,6 +29,12 @@ mag: template
 	@for cell in $(CELLS); do \
 	    $(MAGIC) cells/$$cell/$$cell.tcl > build/mag.$$cell.log 2>&1 || exit 1; \
 	    test -s build/mag/$$cell.mag || { echo "no layout for $$cell, see build/mag.$$cell.log"; exit 1; }; \
+	done
+
+gds: mag
+	@for cell in $(CELLS); do \
+	    CELL=$$cell $(MAGIC) tech/gds.tcl > build/gds.$$cell.log 2>&1 || exit 1; \
+	    test -s build/gds/$$cell.gds || { echo "no GDS for $$cell, see build/gds.$$cell.log"; exit 1; }; \
 	done
 
 lef: mag

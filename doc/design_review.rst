@@ -50,24 +50,29 @@ The following table lists the nine findings.
      - Header ratings set at tt droop 6.5% to 7.7% at ss and 100 C.
      - medium
      - Ratings set at the slow corner (0.27, 0.22, 1.07 and 0.88 mA).
-     - The droop targets in spec.yaml were set from
-       tests/cases/spec/header_load.sp at ss. The extracted bench is not
-       built: pending row ``library:bench:header_load``.
+     - benches/header_load.sp on the extracted headers, judged by the
+       header_8_droop and headerhvt_8_droop rows of spec.yaml at tt and ss.
+       ``signoff run signoff/ivsleep.toml`` gave 78.6 mV and 77.4 mV at ss
+       against 80 mV.
    * - R5
      - Nine BUF_16-sized stages draw 4.4 times the combined rating at a clock
        edge and VPWR falls 20% to 25%.
      - medium
      - Header count from charge per edge, and vpwr_edge_ratio with a target.
-     - The vpwr_edge_ratio target in spec.yaml was set from
-       tests/cases/spec/power_cycle.sp, a stand-in deck. The real bench is
-       pending (``library:bench:power_cycle``).
+     - The vpwr_edge_ratio target (at least 0.85) in spec.yaml was set from
+       tests/cases/spec/power_cycle.sp, a stand-in deck, and needs at least
+       16 HEADER_8 (256 um of pfet_01v8) on one VPWR. That is more than the
+       160 um of header that the plan's block holds, so the block's header
+       count follows this target. The real bench is pending
+       (``ivsleep:spec:vpwr_edge``).
    * - R6
      - An ideal current sink drives VPWR negative once the header is off.
      - medium
      - A resistive load at the rated current, and leakage in its own bench
        with VPWR at 0 V.
-     - tests/cases/spec/header_load.sp and header_leak.sp use a resistor and
-       a held VPWR. The extracted benches are pending.
+     - benches/header_load.sp loads each header with a resistor and 1 pF,
+       and benches/header_leak.sp holds VPWR at 0 V with a source. Both run
+       in every ``signoff run``.
    * - R7
      - RETDFF_1's Liberty could not state RETN = 0 with a rising CLK.
      - medium
@@ -79,8 +84,9 @@ The following table lists the nine findings.
      - medium
      - KVDD is its own source in every deck, and the locked rows run at
        kvdd_ratio 0.95 and 1.05.
-     - The sleep-leakage targets in spec.yaml are judged at both ratios and
-       were set from tests/cases/spec/header_leak.sp at both.
+     - benches/header_leak.sp takes KVDD from its own source, and the
+       sleep-leakage rows are judged at kvdd_ratio 0.95 and 1.05. The worst
+       case, HEADER_8 at ss and 0.95, gave 57.2 nA against 65 nA.
    * - R9
      - The CI budget did not hold on two cores.
      - high

@@ -10,5 +10,5 @@ start=$(date +%s)
 "$@"
 status=$?
 end=$(date +%s)
-printf 'stage %-8s %5d s  exit %d\n' "$stage" $((end - start)) $status | tee -a build/stages.txt
+printf 'stage %-8s %5d s  exit %d\n' "$stage" $((end - start)) $status >> build/stages.txt
 exit $status

@@ -34,12 +34,17 @@ The folders are given in the following table.
 |------------|----------|
 | template/  | row template (ivsleep_16t.yaml) and the Magic drawing procedures |
 | cells/     | one folder for each cell: schematic, symbol, layout generator and its generated .mag |
-| tech/      | site LEF, Magic, Netgen and xschem set-up pointing into PDK_ROOT |
-| ivsleep/   | Python package: template reader, spec writer |
+| tech/      | site LEF, and the Magic, Netgen and xschem set-up pointing into PDK_ROOT |
+| ivsleep/   | Python package: template reader, writer of the spec rows |
+| benches/   | ngspice benches that signoff runs on the extracted cells |
 | lef/       | LEF abstracts written by Magic |
-| signoff/   | sign-off configuration, locked limits, pending list |
-| tests/     | pytest, tests/cases/ (inputs written here), tests/faults/ (fault patches) |
+| signoff/   | sign-off configuration, locked limits, generated spec rows, pending list |
+| tests/     | pytest, tests/cases/ (decks and inputs written here), tests/faults/ (fault patches) |
 | doc/       | design review table, hand checks |
+
+spec.yaml holds the design targets of the speed figures, each with the
+calculation or schematic run that set it. ivsleep/spec.py turns it into the
+[[spec]] rows of signoff/ivsleep.spec.toml.
 
 Views in lef/, tech/ivsleep_16t.lef and cells/*/*.mag are generated. `make
 update` copies fresh ones over them, and signoff's rebuilt check compares them
@@ -47,5 +52,8 @@ with a fresh build.
 
 ## 3. Tools
 
-The flow uses the tools named in the plan. Netgen is driven by signoff's own
-LVS, because the OpenROAD flow's `make lvs` cannot read the kit's CDL.
+The views are built with xschem, Magic and ngspice, as the plan names them.
+LVS runs inside signoff, which extracts with Magic and compares with Netgen.
+The OpenROAD flow's `make lvs` is not used, because its deck cannot read the
+kit's CDL. tech/netgen_setup.tcl points Netgen at the kit's set-up for a run
+outside signoff while a cell is being drawn.
