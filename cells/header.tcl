@@ -14,7 +14,7 @@ proc header {name device fingers sites} {
     set bottom 2.90
     set top    4.90
     set x0     [expr {($width - $fingers * $pitch) / 2.0}]
-    set columns [ivs::mos $device $x0 $bottom $top $fingers]
+    set columns [lindex [ivs::strip $x0 $bottom [list $device $fingers $top]] 0]
 
     # ---- gate bar and SLEEP --------------------------------------
     set track  [ivs::track 7]

@@ -21,23 +21,24 @@ class TemplateError(ValueError):
 
 # ---- reading -----------------------------------------------------
 
-def _number(tree, *keys):
+def _node(tree, keys):
     node = tree
     for key in keys:
         if not isinstance(node, dict) or key not in node:
             raise TemplateError("missing " + ".".join(keys))
         node = node[key]
+    return node
+
+
+def _number(tree, *keys):
+    node = _node(tree, keys)
     if isinstance(node, bool) or not isinstance(node, (int, float)):
         raise TemplateError(".".join(keys) + " is not a number")
     return float(node)
 
 
 def _text(tree, *keys):
-    node = tree
-    for key in keys:
-        if not isinstance(node, dict) or key not in node:
-            raise TemplateError("missing " + ".".join(keys))
-        node = node[key]
+    node = _node(tree, keys)
     if not isinstance(node, str) or not node:
         raise TemplateError(".".join(keys) + " is not a name")
     return node

@@ -25,11 +25,6 @@ proc ivs::rect {layer x1 y1 x2 y2} {
     magic::paint $layer
 }
 
-proc ivs::clear {layer x1 y1 x2 y2} {
-    ivs::box $x1 $y1 $x2 $y2
-    magic::erase $layer
-}
-
 # x of vertical grid line k, y of horizontal track k
 proc ivs::column {k} {
     return [expr {$::ivs(grid_offset) + $k * $::ivs(grid_pitch)}]
@@ -41,55 +36,19 @@ proc ivs::track {k} {
 
 # ---- devices -----------------------------------------------------
 
-# Gate pitch and contact sizes of every transistor row (um)
+# Gate pitch and contact sizes of every transistor row (um). split is
+# the gate pitch across a column where the threshold implant changes:
+# lvtn.3b needs 0.415 um of diffusion between the two gates, and 0.57
+# keeps the column on the grid.
 set ivs::rules [dict create \
     pitch      0.46   gate      0.15   endcap    0.13 \
     cut        0.17   cut_space 0.19   diff_end  0.06 \
     diff_side  0.04   li_end    0.08   m1_side   0.03 \
-    m1_end     0.06   via       0.26   via_m1    0.32 ]
+    m1_end     0.06   via       0.26   via_m1    0.32 \
+    split      0.57 ]
 
 proc ivs::rule {name} {
     return [dict get $ivs::rules $name]
-}
-
-# A row of gates on one diffusion strip, with a contact column beside
-# every gate. Gate k lies between columns k and k+1. Returns the x of
-# every column; the gates are joined by the caller.
-proc ivs::mos {device x0 bottom top gates} {
-    if {[string match p* $device]} {
-        set diff pdiff;  set contact pdiffc
-    } else {
-        set diff ndiff;  set contact ndiffc
-    }
-    set pitch [rule pitch]
-    set half  [expr {[rule cut] / 2.0}]
-    set edge  [expr {$half + [rule diff_side]}]
-    set last  [expr {$x0 + $gates * $pitch}]
-    rect $diff [expr {$x0 - $edge}] $bottom [expr {$last + $edge}] $top
-
-    set g [expr {[rule gate] / 2.0}]
-    for {set k 0} {$k < $gates} {incr k} {
-        set x [expr {$x0 + ($k + 0.5) * $pitch}]
-        rect poly [expr {$x - $g}] [expr {$bottom - [rule endcap]}] \
-            [expr {$x + $g}] [expr {$top + [rule endcap]}]
-        rect $device [expr {$x - $g}] $bottom [expr {$x + $g}] $top
-    }
-
-    set columns {}
-    set stride [expr {[rule cut] + [rule cut_space]}]
-    set count  [expr {int(($top - $bottom - 2 * [rule diff_end] + [rule cut_space]) / $stride + 1e-6)}]
-    for {set k 0} {$k <= $gates} {incr k} {
-        set x [expr {$x0 + $k * $pitch}]
-        lappend columns $x
-        set y [expr {$bottom + [rule diff_end]}]
-        for {set c 0} {$c < $count} {incr c} {
-            rect $contact [expr {$x - $half}] $y [expr {$x + $half}] [expr {$y + [rule cut]}]
-            set y [expr {$y + $stride}]
-        }
-        rect locali [expr {$x - $half}] [expr {$bottom + [rule diff_end] - [rule li_end]}] \
-            [expr {$x + $half}] [expr {$y - [rule cut_space] + [rule li_end]}]
-    }
-    return $columns
 }
 
 # Contact cuts of a column, for the vias above
@@ -101,6 +60,59 @@ proc ivs::cuts {bottom top} {
         lappend ys [expr {$bottom + [rule diff_end] + $c * $stride + [rule cut] / 2.0}]
     }
     return $ys
+}
+
+# One diffusion strip holding groups of gates, given as
+# {device count top ...} over a common bottom. Columns sit midway
+# between gates, so the column shared by two groups is set wider, and
+# it takes the contacts of both. Returns two lists, the x of every
+# column and the x of every gate.
+proc ivs::strip {x0 bottom groups} {
+    if {[string match p* [lindex $groups 0]]} {
+        set diff pdiff;  set contact pdiffc
+    } else {
+        set diff ndiff;  set contact ndiffc
+    }
+    set pitch [rule pitch]
+    set half  [expr {[rule cut] / 2.0}]
+    set edge  [expr {$half + [rule diff_side]}]
+    set g     [expr {[rule gate] / 2.0}]
+
+    # gate centres, then columns midway between them
+    set gates  {}
+    set x      [expr {$x0 - $pitch / 2.0}]
+    set starts {}
+    foreach {device count top} $groups {
+        lappend starts [llength $gates]
+        for {set k 0} {$k < $count} {incr k} {
+            set x [expr {$x + ($k == 0 && [llength $gates] ? [rule split] : $pitch)}]
+            lappend gates $x
+        }
+    }
+    set columns [list $x0]
+    foreach left [lrange $gates 0 end-1] right [lrange $gates 1 end] {
+        lappend columns [expr {($left + $right) / 2.0}]
+    }
+    lappend columns [expr {[lindex $gates end] + $pitch / 2.0}]
+
+    foreach {device count top} $groups start $starts {
+        set own [lrange $columns $start [expr {$start + $count}]]
+        rect $diff [expr {[lindex $own 0] - $edge}] $bottom [expr {[lindex $own end] + $edge}] $top
+        foreach x [lrange $gates $start [expr {$start + $count - 1}]] {
+            rect poly [expr {$x - $g}] [expr {$bottom - [rule endcap]}] \
+                [expr {$x + $g}] [expr {$top + [rule endcap]}]
+            rect $device [expr {$x - $g}] $bottom [expr {$x + $g}] $top
+        }
+        set ys [cuts $bottom $top]
+        foreach x $own {
+            foreach y $ys {
+                rect $contact [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+            }
+            rect locali [expr {$x - $half}] [expr {[lindex $ys 0] - $half - [rule li_end]}] \
+                [expr {$x + $half}] [expr {[lindex $ys end] + $half + [rule li_end]}]
+        }
+    }
+    return [list $columns $gates]
 }
 
 # li1 to met1 at (x, y), with the met1 pad
@@ -185,12 +197,6 @@ proc ivs::port {name layer x1 y1 x2 y2 {use signal} {direction inout}} {
     magic::port class [dict get {in input out output inout bidirectional} $direction]
 }
 
-# A plain label, for a net that a bench probes or a well piece.
-proc ivs::label {name layer x y} {
-    ivs::box $x $y $x $y
-    magic::label $name FreeSans 0 0 0 0 c $layer
-}
-
 # A signal pin on li1, centred on a grid column and a track.
 proc ivs::pin {name column track {direction in}} {
     set x [ivs::column $column]
@@ -249,64 +255,4 @@ proc ivs::finish {folder} {
     set out [open $path w]
     puts -nonewline $out $text
     close $out
-}
-
-# ---- strips of mixed threshold -----------------------------------
-
-# Gate centres either side of the column where the threshold implant
-# changes. lvtn.3b needs 0.415 um of diffusion between the two gates;
-# 0.57 keeps the column on the grid.
-dict set ivs::rules split 0.57
-
-# One diffusion strip holding groups of gates, given as
-# {device count top ...} over a common bottom. Columns sit midway
-# between gates, so the column shared by two groups is set wider, and
-# it takes the contacts of both. Returns two lists, the x of every
-# column and the x of every gate.
-proc ivs::strip {x0 bottom groups} {
-    if {[string match p* [lindex $groups 0]]} {
-        set diff pdiff;  set contact pdiffc
-    } else {
-        set diff ndiff;  set contact ndiffc
-    }
-    set pitch [rule pitch]
-    set half  [expr {[rule cut] / 2.0}]
-    set edge  [expr {$half + [rule diff_side]}]
-    set g     [expr {[rule gate] / 2.0}]
-
-    # gate centres, then columns midway between them
-    set gates  {}
-    set x      [expr {$x0 - $pitch / 2.0}]
-    set starts {}
-    foreach {device count top} $groups {
-        lappend starts [llength $gates]
-        for {set k 0} {$k < $count} {incr k} {
-            set x [expr {$x + ($k == 0 && [llength $gates] ? [rule split] : $pitch)}]
-            lappend gates $x
-        }
-    }
-    set columns [list $x0]
-    foreach left [lrange $gates 0 end-1] right [lrange $gates 1 end] {
-        lappend columns [expr {($left + $right) / 2.0}]
-    }
-    lappend columns [expr {[lindex $gates end] + $pitch / 2.0}]
-
-    foreach {device count top} $groups start $starts {
-        set own [lrange $columns $start [expr {$start + $count}]]
-        rect $diff [expr {[lindex $own 0] - $edge}] $bottom [expr {[lindex $own end] + $edge}] $top
-        foreach x [lrange $gates $start [expr {$start + $count - 1}]] {
-            rect poly [expr {$x - $g}] [expr {$bottom - [rule endcap]}] \
-                [expr {$x + $g}] [expr {$top + [rule endcap]}]
-            rect $device [expr {$x - $g}] $bottom [expr {$x + $g}] $top
-        }
-        set ys [cuts $bottom $top]
-        foreach x $own {
-            foreach y $ys {
-                rect $contact [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-            }
-            rect locali [expr {$x - $half}] [expr {[lindex $ys 0] - $half - [rule li_end]}] \
-                [expr {$x + $half}] [expr {[lindex $ys end] + $half + [rule li_end]}]
-        }
-    }
-    return [list $columns $gates]
 }
