@@ -23,3 +23,25 @@ Difference                -4.1 %
 
 The test accepts 0.75 to 1.25 times the hand figure, which catches a factor of
 2 and a header drawn with half or double its fingers.
+
+2. Header droop at the rated current
+------------------------------------
+
+The droop rows of spec.yaml are judged by benches/header_load.sp, in which a
+resistor of 0.95 vdd over the rated current loads each header. At the slow
+corner the header and the resistor form a divider, so the hand figure is
+vdd times Ron over (Ron + Rload), with the plan's slow-corner on-resistance
+(4.8 kohm um for pfet_01v8 and 5.8 kohm um for pfet_01v8_hvt, over 16 um).
+The measured figures are the worst over tt and ss from ``signoff run
+signoff/ivsleep.toml`` on the extracted cells, which both come from ss. The
+following table compares them.
+
+============  =========  ========  ===========  =========  ==========
+Header        Ron        Rload     Hand droop   Measured   Difference
+============  =========  ========  ===========  =========  ==========
+HEADER_8      300 ohm    5630 ohm  80.9 mV      78.6 mV    -2.9 %
+HEADERHVT_8   363 ohm    6909 ohm  79.8 mV      77.4 mV    -3.0 %
+============  =========  ========  ===========  =========  ==========
+
+A droop read with the wrong sense, from the wrong supply, or at a load of the
+wrong size would differ by far more than these few percent.
