@@ -25,20 +25,24 @@ template:
 	$(PYTHON) -m ivsleep.template tcl template/ivsleep_16t.yaml build/template/ivsleep_16t.tcl
 	$(PYTHON) -m ivsleep.template site-lef template/ivsleep_16t.yaml build/tech/ivsleep_16t.lef
 
+# A generator that fails leaves no file, so an old one is removed first.
 mag: template
 	@for cell in $(CELLS); do \
+	    rm -f build/mag/$$cell.mag; \
 	    $(MAGIC) cells/$$cell/$$cell.tcl > build/mag.$$cell.log 2>&1 || exit 1; \
 	    test -s build/mag/$$cell.mag || { echo "no layout for $$cell, see build/mag.$$cell.log"; exit 1; }; \
 	done
 
 gds: mag
 	@for cell in $(CELLS); do \
+	    rm -f build/gds/$$cell.gds; \
 	    CELL=$$cell $(MAGIC) tech/gds.tcl > build/gds.$$cell.log 2>&1 || exit 1; \
 	    test -s build/gds/$$cell.gds || { echo "no GDS for $$cell, see build/gds.$$cell.log"; exit 1; }; \
 	done
 
 lef: mag
 	@for cell in $(CELLS); do \
+	    rm -f build/lef/$$cell.lef; \
 	    CELL=$$cell $(MAGIC) tech/lef.tcl > build/lef.$$cell.log 2>&1 || exit 1; \
 	    test -s build/lef/$$cell.lef || { echo "no LEF for $$cell, see build/lef.$$cell.log"; exit 1; }; \
 	done
