@@ -33,19 +33,20 @@ mag: template
 	    test -s build/mag/$$cell.mag || { echo "no layout for $$cell, see build/mag.$$cell.log"; exit 1; }; \
 	done
 
-gds: mag
+# One Magic run for each cell, writing build/VIEW/CELL.VIEW
+define magic_view
 	@for cell in $(CELLS); do \
-	    rm -f build/gds/$$cell.gds; \
-	    CELL=$$cell $(MAGIC) tech/gds.tcl > build/gds.$$cell.log 2>&1 || exit 1; \
-	    test -s build/gds/$$cell.gds || { echo "no GDS for $$cell, see build/gds.$$cell.log"; exit 1; }; \
+	    rm -f build/$(1)/$$cell.$(1); \
+	    CELL=$$cell VIEW=$(1) $(MAGIC) tech/write.tcl > build/$(1).$$cell.log 2>&1 || exit 1; \
+	    test -s build/$(1)/$$cell.$(1) || { echo "no $(1) view of $$cell, see build/$(1).$$cell.log"; exit 1; }; \
 	done
+endef
+
+gds: mag
+	$(call magic_view,gds)
 
 lef: mag
-	@for cell in $(CELLS); do \
-	    rm -f build/lef/$$cell.lef; \
-	    CELL=$$cell $(MAGIC) tech/lef.tcl > build/lef.$$cell.log 2>&1 || exit 1; \
-	    test -s build/lef/$$cell.lef || { echo "no LEF for $$cell, see build/lef.$$cell.log"; exit 1; }; \
-	done
+	$(call magic_view,lef)
 
 spice:
 	@for cell in $(CELLS); do sh tech/netlist.sh $$cell build/spice || exit 1; done
