@@ -1,0 +1,146 @@
+# ------------------------------------------------------------------
+# ivsleep_aobuf_8.tcl    always-on buffer on KVDD, X = A
+# ------------------------------------------------------------------
+source build/template/ivsleep_16t.tcl
+source template/draw.tcl
+
+# ---- layout table ------------------------------------------------
+# One strip each for P and N, five gates through both: the first-stage
+# gate A on the left, then the four output gates on a_b. Both stages
+# share the KVDD and VGND column right of A. a_b crosses the middle on
+# met1, so that A's poly contact and li1 can sit over the a_b column.
+set sites  7
+set x0     0.46
+set nets   {a_b rail X rail X rail}
+
+array set level {
+    pmos_bottom  2.90
+    pmos_top     4.90
+    nmos_bottom  0.56
+    nmos_top     1.86
+    a_b_bar      2.58
+}
+
+# pin      grid  track
+array set pins {
+    A        {1    6}
+    X        {3    6}
+}
+
+set pmos  [list pmos 5 $level(pmos_top)]
+set nmos  [list nmoslvt 5 $level(nmos_top)]
+
+# half sizes of a cut, a gate, the pads of ivs::polycont and the
+# met1 of ivs::mcon
+set h      [expr {[ivs::rule cut] / 2.0}]
+set g      [expr {[ivs::rule gate] / 2.0}]
+set endcap [ivs::rule endcap]
+set pad    [expr {$h + 0.08}]
+set strap  [expr {$h + [ivs::rule m1_side]}]
+set reach  [expr {$h + [ivs::rule m1_end]}]
+
+# ---- helpers -----------------------------------------------------
+
+# mcon on every cut of a column, met1 over them and out to y = to
+proc strap {x ys {to ""}} {
+    foreach y $ys {
+        ivs::mcon $x $y
+    }
+    set low  [expr {[lindex $ys 0] - $::reach}]
+    set high [expr {[lindex $ys end] + $::reach}]
+    if {$to ne ""} {
+        set low  [expr {min($low, $to)}]
+        set high [expr {max($high, $to)}]
+    }
+    ivs::rect metal1 [expr {$x - $::strap}] $low [expr {$x + $::strap}] $high
+}
+
+# ---- frame and devices -------------------------------------------
+ivs::begin ivsleep_aobuf_8 $sites {A KVDD VDD VGND VPWR X}
+ivs::frame
+
+set width  [expr {$sites * $::ivs(site_width)}]
+set height $::ivs(site_height)
+lassign [ivs::strip $x0 $level(pmos_bottom) $pmos] columns gates
+ivs::strip $x0 $level(nmos_bottom) $nmos
+set pcuts [ivs::cuts $level(pmos_bottom) $level(pmos_top)]
+set ncuts [ivs::cuts $level(nmos_bottom) $level(nmos_top)]
+
+# every gate runs from N to P
+foreach x $gates {
+    ivs::rect poly [expr {$x - $g}] [expr {$level(nmos_top) + $endcap}] \
+        [expr {$x + $g}] [expr {$level(pmos_bottom) - $endcap}]
+}
+
+# ---- supplies ----------------------------------------------------
+# KVDD sources climb on met1 to a via1 on the stripe, which runs over
+# the P strip; VGND sources drop to the rail.
+foreach x $columns net $nets {
+    if {$net eq "rail"} {
+        strap $x $pcuts $::ivs(kvdd_centre)
+        ivs::via1 $x $::ivs(kvdd_centre)
+        strap $x $ncuts 0
+    }
+}
+
+# ---- a_b: first-stage drains to the output gates -----------------
+set xab [lindex $columns 0]
+set yab $level(a_b_bar)
+strap $xab $pcuts $yab
+strap $xab $ncuts $yab
+ivs::mcon $xab $yab
+
+set out [lrange $gates 1 end]
+ivs::rect poly [expr {[lindex $out 0] - $g}] [expr {$yab - $pad}] \
+    [expr {[lindex $out end] + $g}] [expr {$yab + $pad}]
+set contacts {}
+foreach x $columns net $nets {
+    if {$net eq "X"} {
+        ivs::polycont $x $yab
+        lappend contacts $x
+    }
+}
+ivs::rect locali [expr {$xab - $h}] [expr {$yab - $h}] \
+    [expr {[lindex $contacts end] + $pad}] [expr {$yab + $h}]
+
+# ---- output X: met1 from N to P, joined across the middle --------
+set xs {}
+foreach x $columns net $nets {
+    if {$net eq "X"} {
+        strap $x [concat $ncuts $pcuts]
+        lappend xs $x
+    }
+}
+lassign $pins(X) column track
+set yx [ivs::track $track]
+ivs::rect metal1 [lindex $xs 0] [expr {$yx - $reach}] [lindex $xs end] [expr {$yx + $reach}]
+foreach x $xs {
+    ivs::mcon $x $yx
+}
+ivs::rect locali [expr {[lindex $xs 0] - $h}] [expr {$yx - $h}] \
+    [expr {[lindex $xs end] + $h}] [expr {$yx + $h}]
+ivs::pin X $column $track out
+
+# ---- input A: poly contact on its own gate -----------------------
+# The li1 pad is drawn taller than the contact's, for li1's least area.
+lassign $pins(A) column track
+set xa [ivs::column $column]
+set ya [ivs::track $track]
+ivs::polycont $xa $ya
+ivs::rect locali [expr {$xa - $pad}] [expr {$ya - $h - 0.08}] [expr {$xa + $pad}] [expr {$ya + $h}]
+ivs::pin A $column $track in
+
+# ---- substrate ---------------------------------------------------
+# The NMOS bodies sit on the substrate, a piece of VGND that the
+# row's taps join, labelled on pwell as the kit labels VNB.
+set well $::ivs(nwell_bottom)
+ivs::rect pwell 0 0 $width $well
+ivs::port VGND pwell 0 $level(nmos_bottom) $width $level(nmos_top) ground
+
+# ---- implants ----------------------------------------------------
+# LVTN is left as Magic grows it; the lvt gates stay 0.6 um from
+# either edge.
+ivs::bands
+
+ivs::finish build/mag
+quit -noprompt
