@@ -13,7 +13,8 @@ from ivsleep import template
 from tests import magfile
 
 ROOT = Path(__file__).resolve().parents[1]
-CELLS = ["ivsleep_tap", "ivsleep_header_8", "ivsleep_headerhvt_8", "ivsleep_ssinv_8"]
+CELLS = ["ivsleep_tap", "ivsleep_header_8", "ivsleep_headerhvt_8", "ivsleep_ssinv_8",
+         "ivsleep_aobuf_8"]
 MAGIC = ["magic", "-dnull", "-noconsole", "-rcfile", str(ROOT / "tech" / "ivsleep.magicrc")]
 
 

@@ -13,6 +13,7 @@ PORTS = {
     "ivsleep_header_8":    "SLEEP KVDD VDD VGND VPWR",
     "ivsleep_headerhvt_8": "SLEEP KVDD VDD VGND VPWR",
     "ivsleep_ssinv_8":     "A SLEEP SLEEP_B KVDD VDD VGND VPWR Y",
+    "ivsleep_aobuf_8":     "A KVDD VDD VGND VPWR X",
 }
 
 
