@@ -9,8 +9,13 @@ source template/draw.tcl
 # gate A on the left, then the four output gates on a_b. Both stages
 # share the KVDD and VGND column right of A. a_b crosses the middle on
 # met1, so that A's poly contact and li1 can sit over the a_b column.
-set sites  7
-set x0     0.46
+#
+# Five gates at the library's 0.46 um pitch need seven sites once the
+# diffusion keeps 0.135 um from both edges. The gate pitch is therefore
+# set to 0.44 um, 0.06 um from each contact to its gates against the
+# 0.055 um rule, and the cell fits in six.
+set sites  6
+dict set ivs::rules pitch 0.44
 set nets   {a_b rail X rail X rail}
 
 array set level {
@@ -61,6 +66,7 @@ ivs::frame
 
 set width  [expr {$sites * $::ivs(site_width)}]
 set height $::ivs(site_height)
+set x0     [expr {($width - ([llength $nets] - 1) * [ivs::rule pitch]) / 2.0}]
 lassign [ivs::strip $x0 $level(pmos_bottom) $pmos] columns gates
 ivs::strip $x0 $level(nmos_bottom) $nmos
 set pcuts [ivs::cuts $level(pmos_bottom) $level(pmos_top)]
@@ -121,13 +127,13 @@ ivs::rect locali [expr {[lindex $xs 0] - $h}] [expr {$yx - $h}] \
     [expr {[lindex $xs end] + $h}] [expr {$yx + $h}]
 ivs::pin X $column $track out
 
-# ---- input A: poly contact on its own gate -----------------------
-# The li1 pad is drawn taller than the contact's, for li1's least area.
+# ---- input A: poly contact on its own gate, li1 out to the pin ---
 lassign $pins(A) column track
+set xg [lindex $gates 0]
 set xa [ivs::column $column]
 set ya [ivs::track $track]
-ivs::polycont $xa $ya
-ivs::rect locali [expr {$xa - $pad}] [expr {$ya - $h - 0.08}] [expr {$xa + $pad}] [expr {$ya + $h}]
+ivs::polycont $xg $ya
+ivs::rect locali [expr {$xg - $pad}] [expr {$ya - $h}] [expr {$xa + $h}] [expr {$ya + $h}]
 ivs::pin A $column $track in
 
 # ---- substrate ---------------------------------------------------
@@ -138,7 +144,7 @@ ivs::rect pwell 0 0 $width $well
 ivs::port VGND pwell 0 $level(nmos_bottom) $width $level(nmos_top) ground
 
 # ---- implants ----------------------------------------------------
-# LVTN is left as Magic grows it; the lvt gates stay 0.6 um from
+# LVTN is left as Magic grows it; the lvt gates stay 0.425 um from
 # either edge.
 ivs::bands
 
