@@ -45,3 +45,25 @@ HEADERHVT_8   363 ohm    6909 ohm  79.8 mV      77.4 mV    -3.0 %
 
 A droop read with the wrong sense, from the wrong supply, or at a load of the
 wrong size would differ by far more than these few percent.
+
+3. AOBUF_8 delay against its schematic
+--------------------------------------
+
+The aobuf_8_delay row is judged by benches/aobuf_load.sp on the netlist that
+``signoff extract`` writes. Its twin at schematic level,
+tests/cases/spec/aobuf_load.sp, runs the stand-in of tests/cases/spec/cells.inc
+with the same load, ramp and measures. The extracted figures come from
+``signoff sim signoff/ivsleep.toml aobuf_load --at kvdd_ratio=0.95,1.05``, and
+both sides are the rising output, the larger of the two. The following table
+compares them at kvdd_ratio 0.95.
+
+=============  ==========  ==========  ==========
+Corner         Schematic   Extracted   Difference
+=============  ==========  ==========  ==========
+tt_025C_1v80   257.6 ps    269.7 ps    +4.7 %
+ss_100C_1v60   340.0 ps    358.3 ps    +5.4 %
+=============  ==========  ==========  ==========
+
+Magic finds 6.9 fF of wiring in the cell (pex), 2.3 fF of it on a_b, the
+node that the one-finger first stage drives. The falling output, which waits
+on a_b rising through that stage, grows most: 202.3 ps to 221.3 ps at tt.
