@@ -14,6 +14,7 @@ PORTS = {
     "ivsleep_headerhvt_8": "SLEEP KVDD VDD VGND VPWR",
     "ivsleep_ssinv_8":     "A SLEEP SLEEP_B KVDD VDD VGND VPWR Y",
     "ivsleep_aobuf_8":     "A KVDD VDD VGND VPWR X",
+    "ivsleep_retdff_1":    "CLK D RETN KVDD VDD VGND VPWR Q",
 }
 
 
