@@ -596,7 +596,7 @@ C {devices/lab_pin.sym} 780 90 0 1 {name=l125 sig_type=std_logic lab=rn}
 C {devices/lab_pin.sym} 740 120 0 0 {name=l126 sig_type=std_logic lab=b2}
 C {devices/lab_pin.sym} 780 150 0 1 {name=l127 sig_type=std_logic lab=VGND}
 C {devices/lab_pin.sym} 780 120 0 1 {name=l128 sig_type=std_logic lab=VGND}
-T {RETQ latch, open while CLK is low} 960 -320 0 0 0.3 0.3 {}
+T {RETQ latch, open while CLK is low, cleared while RETN is low} 960 -320 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 -240 0 0 {name=MPRI
 W=0.42
 L=0.15
@@ -755,9 +755,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1020 690 0 1 {name=l161 sig_type=std_logic lab=rqb}
+C {devices/lab_pin.sym} 1020 690 0 1 {name=l161 sig_type=std_logic lab=ln}
 C {devices/lab_pin.sym} 980 720 0 0 {name=l162 sig_type=std_logic lab=ckp}
-C {devices/lab_pin.sym} 1020 750 0 1 {name=l163 sig_type=std_logic lab=ln}
+C {devices/lab_pin.sym} 1020 750 0 1 {name=l163 sig_type=std_logic lab=VGND}
 C {devices/lab_pin.sym} 1020 720 0 1 {name=l164 sig_type=std_logic lab=VGND}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 840 0 0 {name=MNL1
 W=0.42
@@ -773,9 +773,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1020 810 0 1 {name=l165 sig_type=std_logic lab=ln}
+C {devices/lab_pin.sym} 1020 810 0 1 {name=l165 sig_type=std_logic lab=lr}
 C {devices/lab_pin.sym} 980 840 0 0 {name=l166 sig_type=std_logic lab=rq}
-C {devices/lab_pin.sym} 1020 870 0 1 {name=l167 sig_type=std_logic lab=VGND}
+C {devices/lab_pin.sym} 1020 870 0 1 {name=l167 sig_type=std_logic lab=ln}
 C {devices/lab_pin.sym} 1020 840 0 1 {name=l168 sig_type=std_logic lab=VGND}
 T {balloon on KVDD} 1200 -320 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1240 -240 0 0 {name=MPB0
@@ -958,3 +958,39 @@ C {devices/lab_pin.sym} 1260 810 0 1 {name=l205 sig_type=std_logic lab=bn}
 C {devices/lab_pin.sym} 1220 840 0 0 {name=l206 sig_type=std_logic lab=b2}
 C {devices/lab_pin.sym} 1260 870 0 1 {name=l207 sig_type=std_logic lab=VGND}
 C {devices/lab_pin.sym} 1260 840 0 1 {name=l208 sig_type=std_logic lab=VGND}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 960 0 0 {name=MNLR
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1020 930 0 1 {name=l301 sig_type=std_logic lab=rqb}
+C {devices/lab_pin.sym} 980 960 0 0 {name=l302 sig_type=std_logic lab=RETN}
+C {devices/lab_pin.sym} 1020 990 0 1 {name=l303 sig_type=std_logic lab=lr}
+C {devices/lab_pin.sym} 1020 960 0 1 {name=l304 sig_type=std_logic lab=VGND}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 1080 0 0 {name=MPRF
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1020 1050 0 1 {name=l305 sig_type=std_logic lab=VPWR}
+C {devices/lab_pin.sym} 980 1080 0 0 {name=l306 sig_type=std_logic lab=RETN}
+C {devices/lab_pin.sym} 1020 1110 0 1 {name=l307 sig_type=std_logic lab=rqb}
+C {devices/lab_pin.sym} 1020 1080 0 1 {name=l308 sig_type=std_logic lab=VDD}
