@@ -78,7 +78,9 @@ The following table lists the nine findings.
      - medium
      - RETN sampled by a latch open while CLK is low, a synchronous hold
        enable with next_state "(D&RETN)|(IQ&!RETN)".
-     - Not built: pending row ``library:cell:ivsleep_retdff_1``.
+     - Not built: pending row ``library:cell:ivsleep_retdff_1``. The RETN
+       setup and hold searches of tests/cases/spec/retention.sp judge the
+       schematic stand-in against this next_state, with D opposite to Q.
    * - R8
      - Header leakage was only measured at KVDD = VDD.
      - medium
@@ -114,9 +116,13 @@ exists, and stands in signoff/pending until then.
      - A RETN hold time found from Q alone can end before the balloon has taken
        the new bit. When CLK then falls, RETQ goes low and the balloon drives
        the old bit into the slave, while Liberty predicts the new one.
-     - RETDFF_1 is not built. The RETN hold search must judge Q and both
-       balloon nodes after the next falling CLK.
-     - ``retn_hold_next_fall`` (retention bench), pending.
+     - RETDFF_1 has a schematic stand-in only. Its RETN hold search in
+       tests/cases/spec/retention.sp judges Q and both balloon nodes after the
+       next falling CLK.
+     - ``retn_hold_next_fall`` and ``retdff_1_retn_hold``, whose bases in
+       spec.yaml give the schematic figures. tests/test_retention_deck.py
+       checks that the deck gives errors on a stand-in without the balloon's
+       write gate. The extracted bench benches/retention.sp is pending.
    * - S2
      - q_errors and balloon_level both pass on a flop whose restore driver
        cannot flip the slave, because the slave powers up to its old value by
