@@ -86,16 +86,17 @@ CQ0H   q0h 0 {c_q}
 CQ1H   q1h 0 {c_q}
 
 * ---- forcing of the slave nodes ----------------------------------
-* A node that held 1 is pulled to 0 V, and one that held 0 to 0.4 V,
-* the level that a stranded high node keeps on a dead rail.
+* s1 holds the inverse of Q and s2 holds Q. A node that held 1 is
+* pulled to 0 V, and one that held 0 to 0.4 V, the level that a
+* stranded high node keeps on a dead rail.
 .model force sw vt=0.5 vh=0.1 ron=10 roff=1e12
 VFORCE fctl 0 PWL(0 0 {t_force} 0 {t_force+1n} 1 {t_force+100n} 1 {t_force+101n} 0)
 VLOW   flow  0 0
 VHIGH  fhigh 0 0.4
-SF0S1  x0f.s1 fhigh fctl 0 force
-SF0S2  x0f.s2 flow  fctl 0 force
-SF1S1  x1f.s1 flow  fctl 0 force
-SF1S2  x1f.s2 fhigh fctl 0 force
+SF0S1  x0f.s1 flow  fctl 0 force
+SF0S2  x0f.s2 fhigh fctl 0 force
+SF1S1  x1f.s1 fhigh fctl 0 force
+SF1S2  x1f.s2 flow  fctl 0 force
 SF0HQ  x0h.rq  fhigh fctl 0 force
 SF0HB  x0h.rqb flow  fctl 0 force
 SF1HQ  x1h.rq  fhigh fctl 0 force
@@ -107,7 +108,9 @@ set num_threads=1
 foreach ratio 0.95 1.05
   alterparam kvdd_ratio = $ratio
   reset
-  tran 10p $&t_stop 0 1n
+  * A largest step of 1 ns let the balloon of x0f flip during a slow
+  * wake at ss; 0.5 ns and 0.25 ns did not.
+  tran 10p $&t_stop 0 0.25n
 
   * balloon nodes over the sleep window, from 100 ns after SLEEP rises
   let k = vecmax(v(kvdd))
@@ -133,8 +136,8 @@ foreach ratio 0.95 1.05
   * rail at the end of the window, and the forced slave nodes
   meas tran vpwr_end find v(vpwr) at=$&t_wake
   let vpwr_sleep_ratio = vpwr_end/vecmax(v(vdd))
-  meas tran s1_1f_forced find v(x1f.s1) at=$&t_wake
-  meas tran s1_0f_forced find v(x0f.s1) at=$&t_wake
+  meas tran s2_1f_forced find v(x1f.s2) at=$&t_wake
+  meas tran s2_0f_forced find v(x0f.s2) at=$&t_wake
 
   * Q before sleep, after wake, after restore and after the next edge
   let vh = 0.5*vecmax(v(vdd))
@@ -166,7 +169,7 @@ foreach ratio 0.95 1.05
   let q_errors_clk_high = (q0h_high gt vh) + (q1h_high lt vh) + (q0h_rest gt vh) + (q1h_rest lt vh)
 
   echo "kvdd_ratio = $ratio"
-  print balloon_margin vpwr_sleep_ratio s1_1f_forced s1_0f_forced
+  print balloon_margin vpwr_sleep_ratio s2_1f_forced s2_0f_forced
   print q_errors_hold q_errors_woken q_errors_rest q_errors_next q_errors_clk_high
 end
 .endc
