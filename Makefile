@@ -5,7 +5,8 @@
 # make check    views, extraction, tests and the whole sign-off run
 # make update   copies the built views over the committed ones
 
-CELLS   := ivsleep_tap ivsleep_header_8 ivsleep_headerhvt_8 ivsleep_ssinv_8 ivsleep_aobuf_8
+CELLS   := ivsleep_tap ivsleep_header_8 ivsleep_headerhvt_8 ivsleep_ssinv_8 ivsleep_aobuf_8 \
+           ivsleep_retdff_1
 PYTHON  ?= python3
 MAGIC   := magic -dnull -noconsole -rcfile tech/ivsleep.magicrc
 SIGNOFF := signoff/ivsleep.toml

@@ -44,8 +44,11 @@ The following table lists the nine findings.
      - high
      - Labelled balloon nodes and the locked balloon_level row, which the
        balloon-on-VPWR fault must fail.
-     - Not built: pending rows ``library:cell:ivsleep_retdff_1``,
-       ``ivsleep:spec:balloon_level`` and ``library:fault:balloon_on_vpwr``.
+     - RETDFF_1 is drawn, and its balloon nodes b1 and b2 are labelled in
+       the top cell, so benches/retention.sp reads them on the extracted
+       netlist. The power_cycle bench that judges balloon_level is not
+       written: pending rows ``ivsleep:spec:balloon_level`` and
+       ``library:fault:balloon_on_vpwr``.
    * - R4
      - Header ratings set at tt droop 6.5% to 7.7% at ss and 100 C.
      - medium
@@ -78,9 +81,11 @@ The following table lists the nine findings.
      - medium
      - RETN sampled by a latch open while CLK is low, a synchronous hold
        enable with next_state "(D&RETN)|(IQ&!RETN)".
-     - Not built: pending row ``library:cell:ivsleep_retdff_1``. The RETN
-       setup and hold searches of tests/cases/spec/retention.sp judge the
-       schematic stand-in against this next_state, with D opposite to Q.
+     - The RETN setup and hold searches of tests/cases/spec/retention.sp
+       (schematic) and benches/retention.sp (extracted cell, run by
+       ``signoff run``) judge the cell against this next_state, with D
+       opposite to Q. The Liberty logic and arcs checks are pending until
+       the Liberty exists.
    * - R8
      - Header leakage was only measured at KVDD = VDD.
      - medium
@@ -116,28 +121,104 @@ exists, and stands in signoff/pending until then.
      - A RETN hold time found from Q alone can end before the balloon has taken
        the new bit. When CLK then falls, RETQ goes low and the balloon drives
        the old bit into the slave, while Liberty predicts the new one.
-     - RETDFF_1 has a schematic stand-in only. Its RETN hold search in
-       tests/cases/spec/retention.sp judges Q and both balloon nodes after the
-       next falling CLK.
-     - ``retn_hold_next_fall`` and ``retdff_1_retn_hold``, whose bases in
-       spec.yaml give the schematic figures. tests/test_retention_deck.py
+     - The RETN hold search of tests/cases/spec/retention.sp and of
+       benches/retention.sp judges Q and both balloon nodes after the next
+       falling CLK. Both find no error at the hold time they report.
+     - ``retn_hold_next_fall`` and ``retdff_1_retn_hold``. The first holds on
+       the extracted cell at tt and ss. The second is missed on the
+       extracted cell (see signoff/pending). tests/test_retention_deck.py
        checks that the deck gives errors on a stand-in without the balloon's
-       write gate. The extracted bench benches/retention.sp is pending.
+       write gate.
    * - S2
      - q_errors and balloon_level both pass on a flop whose restore driver
        cannot flip the slave, because the slave powers up to its old value by
        itself.
-     - power_cycle is not built. It must force each slave's storage nodes to
-       the opposite value late in the sleep window and release them before
-       wake, and q_errors_forced is judged on that run.
+     - tests/cases/retention/retention_cycle.sp forces the slave nodes of
+       two schematic flops in this way and finds Q restored at tt and ss. With
+       the restore driver taken out of a copy of the stand-in, the same deck
+       gave 2 errors at tt and 1 at ss. The power_cycle bench is not built.
      - ``retained_bits_forced`` (power_cycle bench), pending.
    * - S3
      - The locked rail_decay row passes only because of the 1 Mohm stand-in.
        A block has no such resistor, and its VPWR floats far above 0.1 of vdd.
      - Confirmed at schematic level. The rail floats at 0.57 to 0.72 of vdd
        behind HEADER_8, and at 0.50 of vdd (tt) and 0.075 of vdd (ss) behind
-       HEADERHVT_8. With the stand-in it falls to at most 0.033 of vdd. A cell that pulls VPWR down
-       in sleep is needed to meet the row on a real block. It is not in the
-       plan's cell list.
+       HEADERHVT_8. With the stand-in it falls to at most 0.033 of vdd. A
+       cell that pulls VPWR down in sleep is needed to meet the row on a real
+       block. The plan now lists DISCHARGE_1 for it, which is not drawn.
      - ``rail_decay_floating`` (power_cycle bench), pending.
        tests/cases/study/rail_float.sp holds the runs.
+
+3. Review of the RETDFF_1 schematic
+-----------------------------------
+
+Before RETDFF_1 was drawn, its schematic went to one reviewer together with
+section 4.4 of the plan and the issue that asks for the cell, and nothing
+else. The reviewer hunted failing cases in the retention sequence and in the
+interplay of CLK, RETN and power-up, with small ngspice runs of its own on the
+kit's models. The findings, and what was done with each, are given in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 52
+
+   * - No.
+     - Failing case
+     - Severity
+     - Action
+   * - F1
+     - RETN falling 0.30 ns after a rising CLK (tt) stores the old bit: the
+       RETQ latch has closed with RETQ = 1, the slave takes D, but the
+       balloon closes before the new bit reaches it, and the slave is driven
+       back to the old bit. The RETN hold is about as long as CLK to Q, far
+       longer than the hold on D.
+     - high
+     - Kept as a timing rule, not a circuit change: the plan's balloon is
+       closed by RETN directly. The RETN hold search passes only when Q and
+       both balloon nodes hold the new bit after the next falling CLK (case
+       S1), and Liberty will carry that hold. The extracted cell needs
+       837 ps to 884 ps at ss, more than the 680 ps target (pending).
+   * - F2
+     - With CLK high at wake, the RETQ latch is closed and comes up in either
+       state. With 1 fF more on rqb it came up with RETQ = 1, and a stored 1
+       was lost once RETN rose.
+     - high
+     - Fixed. The RETQ latch is cleared while RETN is low (a PMOS from VPWR
+       to rqb, and an NMOS in the latch's pull-down stack, both on RETN), so
+       it comes up with RETQ = 0 whatever CLK does. The cycle deck gained
+       two flops whose CLK stays high through wake and restore, with their
+       latch nodes forced to the wrong state before wake. Without the two
+       devices that case gave 4 errors at tt and at ss, at kvdd_ratio 0.95
+       and 1.05; with them it gives none.
+   * - F3
+     - Out-of-order sequences lose a stored 1: SLEEP rising while RETN is
+       high (the balloon follows the collapsing slave), RETN high for 60 ns
+       or more during sleep, or RETN rising while VPWR is held below 0.4 of
+       vdd.
+     - medium
+     - No circuit change. The plan's sequence forbids these orders. The
+       datasheet and the Liberty retention attributes must state that
+       SLEEP rises only after RETN is low and that RETN rises only once VPWR
+       is within 5% of vdd.
+   * - F4
+     - A short low glitch on RETN just after a rising CLK was not run; by the
+       mechanism of F1 it recovers when it ends before the balloon would
+       have taken the new bit.
+     - low
+     - Not run here either. The RETN hold search covers a single falling
+       edge only.
+
+The reviewer's runs that passed covered the nominal sequence at tt and ss and
+at kvdd_ratio 0.95, 1.0 and 1.05, two CLK pulses with RETN low after wake,
+VPWR floating at 0.6 of vdd for 100 ns with CLK and D at mid-rail, RETN high
+glitches of 0.1 ns to 30 ns during sleep, and the KVDD current in sleep
+(12 pA to 43 pA). It found no path between KVDD and VPWR or VDD.
+
+The schematic was then changed for speed, after the extracted cell of the
+reviewed schematic gave 887 ps of CLK to Q at tt: the slave takes its input
+from the master's output inverter, Q is driven from the slave's first node,
+the balloon is written from the slave's second node and restores into the
+first, and the clock, master and RETQ drivers were widened. The review's
+cases F2 and S2 are in tests/cases/retention/retention_cycle.sp and were run
+again on the changed schematic. F1, F3 and F4 were not run again on it.

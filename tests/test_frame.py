@@ -14,7 +14,7 @@ from tests import magfile
 
 ROOT = Path(__file__).resolve().parents[1]
 CELLS = ["ivsleep_tap", "ivsleep_header_8", "ivsleep_headerhvt_8", "ivsleep_ssinv_8",
-         "ivsleep_aobuf_8"]
+         "ivsleep_aobuf_8", "ivsleep_retdff_1"]
 MAGIC = ["magic", "-dnull", "-noconsole", "-rcfile", str(ROOT / "tech" / "ivsleep.magicrc")]
 
 
