@@ -152,9 +152,9 @@ exists, and stands in signoff/pending until then.
 3. Review of the RETDFF_1 schematic
 -----------------------------------
 
-Before RETDFF_1 was drawn, its schematic went to one reviewer together with
+Before RETDFF_1 was drawn, its schematic was given for review together with
 section 4.4 of the plan and the issue that asks for the cell, and nothing
-else. The reviewer hunted failing cases in the retention sequence and in the
+else. The review hunted failing cases in the retention sequence and in the
 interplay of CLK, RETN and power-up, with small ngspice runs of its own on the
 kit's models. The findings, and what was done with each, are given in the
 following table.
@@ -209,11 +209,11 @@ following table.
      - Not run here either. The RETN hold search covers a single falling
        edge only.
 
-The reviewer's runs that passed covered the nominal sequence at tt and ss and
-at kvdd_ratio 0.95, 1.0 and 1.05, two CLK pulses with RETN low after wake,
+The runs of the review that passed covered the nominal sequence at tt and ss
+and at kvdd_ratio 0.95, 1.0 and 1.05, two CLK pulses with RETN low after wake,
 VPWR floating at 0.6 of vdd for 100 ns with CLK and D at mid-rail, RETN high
 glitches of 0.1 ns to 30 ns during sleep, and the KVDD current in sleep
-(12 pA to 43 pA). It found no path between KVDD and VPWR or VDD.
+(12 pA to 43 pA). No path between KVDD and VPWR or VDD was found.
 
 The schematic was then changed for speed, after the extracted cell of the
 reviewed schematic gave 887 ps of CLK to Q at tt: the slave takes its input
