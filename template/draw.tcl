@@ -183,6 +183,14 @@ proc ivs::frame {} {
     port KVDD metal2 0 [expr {$c - $h}] $width [expr {$c + $h}] power
 }
 
+# The NMOS bodies sit on the substrate, a piece of VGND that the row's
+# taps join, labelled on pwell as the kit labels VNB.
+proc ivs::substrate {bottom top} {
+    variable width
+    rect pwell 0 0 $width $::ivs(nwell_bottom)
+    port VGND pwell 0 $bottom $width $top ground
+}
+
 # A port label over a rectangle of the given layer.
 proc ivs::port {name layer x1 y1 x2 y2 {use signal} {direction inout}} {
     variable ports

@@ -136,14 +136,9 @@ ivs::polycont $xg $ya
 ivs::rect locali [expr {$xg - $pad}] [expr {$ya - $h}] [expr {$xa + $h}] [expr {$ya + $h}]
 ivs::pin A $column $track in
 
-# ---- substrate ---------------------------------------------------
-# The NMOS bodies sit on the substrate, a piece of VGND that the
-# row's taps join, labelled on pwell as the kit labels VNB.
-set well $::ivs(nwell_bottom)
-ivs::rect pwell 0 0 $width $well
-ivs::port VGND pwell 0 $level(nmos_bottom) $width $level(nmos_top) ground
+# ---- substrate and implants --------------------------------------
+ivs::substrate $level(nmos_bottom) $level(nmos_top)
 
-# ---- implants ----------------------------------------------------
 # LVTN is left as Magic grows it; the lvt gates stay 0.425 um from
 # either edge.
 ivs::bands

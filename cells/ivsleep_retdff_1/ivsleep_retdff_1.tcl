@@ -456,9 +456,7 @@ foreach rail [list 0 $::ivs(site_height)] {
 }
 
 # ---- substrate and implants --------------------------------------
-set well $::ivs(nwell_bottom)
-ivs::rect pwell 0 0 $width $well
-ivs::port VGND pwell 0 $level(nbottom) $width [expr {$level(nbottom) + 0.42}] ground
+ivs::substrate $level(nbottom) [expr {$level(nbottom) + 0.42}]
 ivs::bands
 
 ivs::finish build/mag

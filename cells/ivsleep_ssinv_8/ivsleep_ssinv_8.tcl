@@ -161,14 +161,9 @@ poly_bar $edge $right [expr {$ys - $pad}] [expr {$level(pmos_bottom) - $endcap}]
 ivs::polycont $xs $ys
 pin_to SLEEP in [expr {$xs + $pad}]
 
-# ---- substrate ---------------------------------------------------
-# The NMOS bodies sit on the substrate, a piece of VGND that the
-# row's taps join, labelled on pwell as the kit labels VNB.
-set well $::ivs(nwell_bottom)
-ivs::rect pwell 0 0 $width $well
-ivs::port VGND pwell 0 $level(nmos_bottom) $width $level(nmos_top) ground
+# ---- substrate and implants --------------------------------------
+ivs::substrate $level(nmos_bottom) $level(nmos_top)
 
-# ---- implants ----------------------------------------------------
 # HVTP and LVTN are left as Magic grows them, 0.38 um or more from
 # every edge.
 ivs::bands
