@@ -91,7 +91,7 @@ def test_searches_end_inside_their_brackets(runs):
 
 
 def test_balloon_needs_time_after_the_edge(runs):
-    # b1 is written from s1, which moves only after the edge
+    # b1 is written from s2, which moves only after the edge
     found = figures(runs["sound"])
     assert found["retn_hold_ps"][0] > 0
     assert found["retn_hold_errors"] == [0.0]
