@@ -67,3 +67,33 @@ ss_100C_1v60   340.0 ps    358.3 ps    +5.4 %
 Magic finds 6.9 fF of wiring in the cell (pex), 2.3 fF of it on a_b, the
 node that the one-finger first stage drives. The falling output, which waits
 on a_b rising through that stage, grows most: 202.3 ps to 221.3 ps at tt.
+
+4. RETDFF_1 timing against its schematic
+----------------------------------------
+
+The RETDFF_1 rows are judged by benches/retention.sp on the extracted cell.
+Its twin, tests/cases/spec/retention.sp, runs the schematic stand-in with the
+same waveforms, searches and pass rules. The following table gives both at
+ss_100C_1v60, the worse corner, from ``make check`` (extracted) and from
+``ngspice -b tests/cases/spec/retention.sp tests/cases/spec/ss_100C_1v60.inc``
+(schematic). RETN figures are the worse of kvdd_ratio 0.95 and 1.05.
+
+==============  ==========  ==========  ==========  ========
+Figure          Schematic   Extracted   Difference  Target
+==============  ==========  ==========  ==========  ========
+clk_to_q_ps     386.6       640.3       +66 %       700
+d_setup_ps      54.1        88.3        +63 %       60
+retn_setup_ps   50.0        140.2       +180 %      76
+retn_hold_ps    407.8       883.6       +117 %      680
+restore_ns      1.242       1.323       +7 %        1.5
+==============  ==========  ==========  ==========  ========
+
+The schematic carries no wiring and no junction areas, because its netlist
+gives no ad, as, pd or ps. The extracted cell has 54.8 fF of wiring (pex).
+The largest nets are ckn and ckp (6.0 fF and 5.9 fF, from the clock
+buffers to the master, slave and RETQ latch), s2 and b1 (5.6 fF and 5.5 fF,
+between the slave and the balloon), and rqb and rq (4.7 fF and 3.8 fF, from
+the RETQ latch to the slave's shared devices). On the first layout, a CLK
+to Q run at tt (a deck run by hand, not kept) gave 897 ps on the extracted
+netlist, 522 ps with its wiring capacitors taken out, 786 ps with its
+junction areas taken out instead, and 413 ps on that schematic.
