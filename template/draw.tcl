@@ -115,30 +115,55 @@ proc ivs::strip {x0 bottom groups} {
     return [list $columns $gates]
 }
 
+# A pad's long side runs along x or y: the two ends of the pad take
+# the larger enclosure, the sides the smaller. By default it is y for
+# the metal pads and x for the li1 pad of a poly contact.
+proc ivs::pad {x y half side end along} {
+    if {$along eq "x"} {
+        return [list [expr {$x - $half - $end}] [expr {$y - $half - $side}]             [expr {$x + $half + $end}] [expr {$y + $half + $side}]]
+    }
+    return [list [expr {$x - $half - $side}] [expr {$y - $half - $end}]         [expr {$x + $half + $side}] [expr {$y + $half + $end}]]
+}
+
 # li1 to met1 at (x, y), with the met1 pad
-proc ivs::mcon {x y} {
+proc ivs::mcon {x y {along y}} {
     set h [expr {[rule cut] / 2.0}]
     rect viali  [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-    set mx [expr {$h + [rule m1_side]}]
-    set my [expr {$h + [rule m1_end]}]
-    rect metal1 [expr {$x - $mx}] [expr {$y - $my}] [expr {$x + $mx}] [expr {$y + $my}]
+    rect metal1 {*}[pad $x $y $h [rule m1_side] [rule m1_end] $along]
 }
 
 # met1 to met2 at (x, y), with both pads
-proc ivs::via1 {x y} {
-    set h  [expr {[rule via] / 2.0}]
-    set hy [expr {[rule via_m1] / 2.0}]
-    rect metal1 [expr {$x - $h}] [expr {$y - $hy}] [expr {$x + $h}] [expr {$y + $hy}]
-    rect metal2 [expr {$x - $h}] [expr {$y - $hy}] [expr {$x + $h}] [expr {$y + $hy}]
+proc ivs::via1 {x y {along y}} {
+    set h   [expr {[rule via] / 2.0}]
+    set end [expr {([rule via_m1] - [rule via]) / 2.0}]
+    rect metal1 {*}[pad $x $y $h 0 $end $along]
+    rect metal2 {*}[pad $x $y $h 0 $end $along]
     rect via1   [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
 }
 
 # poly to li1 at (x, y), with the poly and li1 pads
-proc ivs::polycont {x y} {
+proc ivs::polycont {x y {along x}} {
     set h [expr {[rule cut] / 2.0}]
     rect poly     [expr {$x - $h - 0.05}] [expr {$y - $h - 0.08}] [expr {$x + $h + 0.05}] [expr {$y + $h + 0.08}]
     rect polycont [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-    rect locali   [expr {$x - $h - 0.08}] [expr {$y - $h}] [expr {$x + $h + 0.08}] [expr {$y + $h}]
+    rect locali   {*}[pad $x $y $h 0 0.08 $along]
+}
+
+# mcon on every cut of a column, and met1 over them, stretched to y =
+# to where one is given
+proc ivs::strap {x ys {to ""}} {
+    foreach y $ys {
+        mcon $x $y
+    }
+    set h    [expr {[rule cut] / 2.0}]
+    set low  [expr {[lindex $ys 0] - $h - [rule m1_end]}]
+    set high [expr {[lindex $ys end] + $h + [rule m1_end]}]
+    if {$to ne ""} {
+        set low  [expr {min($low, $to)}]
+        set high [expr {max($high, $to)}]
+    }
+    set w [expr {$h + [rule m1_side]}]
+    rect metal1 [expr {$x - $w}] $low [expr {$x + $w}] $high
 }
 
 # ---- cell frame --------------------------------------------------

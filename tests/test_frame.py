@@ -4,6 +4,7 @@
 import os
 import shutil
 import subprocess
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -13,8 +14,7 @@ from ivsleep import template
 from tests import magfile
 
 ROOT = Path(__file__).resolve().parents[1]
-CELLS = ["ivsleep_tap", "ivsleep_header_8", "ivsleep_headerhvt_8", "ivsleep_ssinv_8",
-         "ivsleep_aobuf_8", "ivsleep_retdff_1"]
+CELLS = tomllib.loads((ROOT / "signoff" / "ivsleep.toml").read_text())["library"]["cells"]
 MAGIC = ["magic", "-dnull", "-noconsole", "-rcfile", str(ROOT / "tech" / "ivsleep.magicrc")]
 
 

@@ -41,24 +41,7 @@ set h      [expr {[ivs::rule cut] / 2.0}]
 set g      [expr {[ivs::rule gate] / 2.0}]
 set endcap [ivs::rule endcap]
 set pad    [expr {$h + 0.08}]
-set strap  [expr {$h + [ivs::rule m1_side]}]
 set reach  [expr {$h + [ivs::rule m1_end]}]
-
-# ---- helpers -----------------------------------------------------
-
-# mcon on every cut of a column, met1 over them and out to y = to
-proc strap {x ys {to ""}} {
-    foreach y $ys {
-        ivs::mcon $x $y
-    }
-    set low  [expr {[lindex $ys 0] - $::reach}]
-    set high [expr {[lindex $ys end] + $::reach}]
-    if {$to ne ""} {
-        set low  [expr {min($low, $to)}]
-        set high [expr {max($high, $to)}]
-    }
-    ivs::rect metal1 [expr {$x - $::strap}] $low [expr {$x + $::strap}] $high
-}
 
 # ---- frame and devices -------------------------------------------
 ivs::begin ivsleep_aobuf_8 $sites {A KVDD VDD VGND VPWR X}
@@ -83,17 +66,17 @@ foreach x $gates {
 # the P strip; VGND sources drop to the rail.
 foreach x $columns net $nets {
     if {$net eq "rail"} {
-        strap $x $pcuts $::ivs(kvdd_centre)
+        ivs::strap $x $pcuts $::ivs(kvdd_centre)
         ivs::via1 $x $::ivs(kvdd_centre)
-        strap $x $ncuts 0
+        ivs::strap $x $ncuts 0
     }
 }
 
 # ---- a_b: first-stage drains to the output gates -----------------
 set xab [lindex $columns 0]
 set yab $level(a_b_bar)
-strap $xab $pcuts $yab
-strap $xab $ncuts $yab
+ivs::strap $xab $pcuts $yab
+ivs::strap $xab $ncuts $yab
 ivs::mcon $xab $yab
 
 set out [lrange $gates 1 end]
@@ -113,7 +96,7 @@ ivs::rect locali [expr {$xab - $h}] [expr {$yab - $h}] \
 set xs {}
 foreach x $columns net $nets {
     if {$net eq "X"} {
-        strap $x [concat $ncuts $pcuts]
+        ivs::strap $x [concat $ncuts $pcuts]
         lappend xs $x
     }
 }

@@ -123,7 +123,7 @@ array set level {
     nbottom   0.56
 }
 
-# half sizes: cut, gate, poly and li1 pads of a poly contact
+# half sizes of a cut and a gate, and the diffusion beside a contact
 set h      [expr {[ivs::rule cut] / 2.0}]
 set g      [expr {[ivs::rule gate] / 2.0}]
 set endcap [ivs::rule endcap]
@@ -133,22 +133,6 @@ set edge   [expr {$h + [ivs::rule diff_side]}]
 
 proc y {track} {
     return [ivs::track $track]
-}
-
-# li1 to met1 on a routing track, the pad long along the track
-proc track_mcon {x y} {
-    ivs::rect viali  [expr {$x - $::h}] [expr {$y - $::h}] [expr {$x + $::h}] [expr {$y + $::h}]
-    ivs::rect metal1 [expr {$x - $::h - 0.06}] [expr {$y - $::h - 0.03}] \
-        [expr {$x + $::h + 0.06}] [expr {$y + $::h + 0.03}]
-}
-
-# poly contact whose li1 pad runs along the lane
-proc gate_contact {x y} {
-    ivs::rect poly     [expr {$x - $::h - 0.05}] [expr {$y - $::h - 0.08}] \
-        [expr {$x + $::h + 0.05}] [expr {$y + $::h + 0.08}]
-    ivs::rect polycont [expr {$x - $::h}] [expr {$y - $::h}] [expr {$x + $::h}] [expr {$y + $::h}]
-    ivs::rect locali   [expr {$x - $::h}] [expr {$y - $::h - 0.08}] \
-        [expr {$x + $::h}] [expr {$y + $::h + 0.08}]
 }
 
 # li1 along a lane from y1 to y2
@@ -305,7 +289,7 @@ foreach entry $lanes {
         foreach item $tracks {
             set t [track_of $item]
             if {$t >= 4 && $t <= 11} {
-                gate_contact $x [y $t]
+                ivs::polycont $x [y $t] y
                 lappend ys [y $t]
             }
         }
@@ -357,10 +341,8 @@ for {set i 0} {$i < $count} {incr i} {
         KVDD {
             set yk $::ivs(kvdd_centre)
             lane $x [expr {$yk - $h}] [expr {[lindex $pli 1] + [ivs::rule li_end]}]
-            track_mcon $x $yk
-            ivs::rect metal1 [expr {$x - 0.16}] [expr {$yk - 0.13}] [expr {$x + 0.16}] [expr {$yk + 0.13}]
-            ivs::rect metal2 [expr {$x - 0.16}] [expr {$yk - 0.13}] [expr {$x + 0.16}] [expr {$yk + 0.13}]
-            ivs::rect via1   [expr {$x - 0.13}] [expr {$yk - 0.13}] [expr {$x + 0.13}] [expr {$yk + 0.13}]
+            ivs::mcon $x $yk x
+            ivs::via1 $x $yk x
         }
         default {
             set low  [expr {[lindex $pli 0] - [ivs::rule li_end]}]
@@ -403,7 +385,7 @@ for {set i 0} {$i < $count} {incr i} {
 array set span {}
 foreach item $mcons {
     lassign $item net t x
-    track_mcon $x [y $t]
+    ivs::mcon $x [y $t] x
     set key "$net,$t"
     if {[info exists span($key)]} {
         lassign $span($key) a b

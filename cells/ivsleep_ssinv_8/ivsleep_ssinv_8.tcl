@@ -39,14 +39,11 @@ set pmos  [list pmoshvt 3 $level(sleep_top) pmos 4 $level(pmos_top)]
 set nmos  [list nmos 2 $level(nmos_top) nmoslvt 4 $level(nmos_top)]
 set first [lindex $pmos 1]
 
-# half sizes of a cut, a gate, the pads of ivs::polycont and the
-# met1 of ivs::mcon
+# half sizes of a cut, a gate and the pads of ivs::polycont
 set h      [expr {[ivs::rule cut] / 2.0}]
 set g      [expr {[ivs::rule gate] / 2.0}]
 set endcap [ivs::rule endcap]
 set pad    [expr {$h + 0.08}]
-set strap  [expr {$h + [ivs::rule m1_side]}]
-set reach  [expr {$h + [ivs::rule m1_end]}]
 
 # ---- helpers -----------------------------------------------------
 
@@ -57,15 +54,6 @@ proc poly_bar {x1 x2 y1 y2} {
 # li1 bar at y from column x1 to column x2
 proc li_bar {x1 x2 y} {
     ivs::rect locali [expr {$x1 - $::h}] [expr {$y - $::h}] [expr {$x2 + $::h}] [expr {$y + $::h}]
-}
-
-# mcon on every cut of a column, met1 out to the rail at y = rail
-proc strap {x ys rail} {
-    foreach y $ys {
-        ivs::mcon $x $y
-    }
-    ivs::rect metal1 [expr {$x - $::strap}] [expr {min($rail, [lindex $ys 0] - $::reach)}] \
-        [expr {$x + $::strap}] [expr {max($rail, [lindex $ys end] + $::reach)}]
 }
 
 # A pin's li1 square, joined on its track to the li1 of its net at x
@@ -96,10 +84,10 @@ set ncuts [ivs::cuts $level(nmos_bottom) $level(nmos_top)]
 set shared [lindex $columns $first]
 foreach x $columns p $pnets n $nnets {
     if {$p eq "VPWR"} {
-        strap $x [expr {$x < $shared ? $scuts : $pcuts}] $height
+        ivs::strap $x [expr {$x < $shared ? $scuts : $pcuts}] $height
     }
     if {$n eq "VGND"} {
-        strap $x $ncuts 0
+        ivs::strap $x $ncuts 0
     }
 }
 
@@ -138,11 +126,7 @@ pin_to A in [expr {[lindex $contacts end] + $pad}]
 
 # ---- output Y: met1 from N to P, pin beside A --------------------
 set y [lindex $columns [lsearch -exact $pnets Y]]
-foreach cut [concat $ncuts $pcuts] {
-    ivs::mcon $y $cut
-}
-ivs::rect metal1 [expr {$y - $strap}] [expr {[lindex $ncuts 0] - $reach}] \
-    [expr {$y + $strap}] [expr {[lindex $pcuts end] + $reach}]
+ivs::strap $y [concat $ncuts $pcuts]
 ivs::mcon $y [pin_to Y out [expr {$y - $h}]]
 
 # ---- SLEEP_B and SLEEP: contacts left of the sleep gates ---------
