@@ -216,7 +216,8 @@ glitches of 0.1 ns to 30 ns during sleep, and the KVDD current in sleep
 (12 pA to 43 pA). No path between KVDD and VPWR or VDD was found.
 
 The schematic was then changed for speed, after the extracted cell of the
-reviewed schematic gave 887 ps of CLK to Q at tt: the slave takes its input
+schematic with the RETQ clear of F2 gave 887 ps of CLK to Q at tt in
+benches/retention.sp: the slave takes its input
 from the master's output inverter, Q is driven from the slave's first node,
 the balloon is written from the slave's second node and restores into the
 first, and the clock, master and RETQ drivers were widened. The review's

@@ -93,7 +93,8 @@ gives no ad, as, pd or ps. The extracted cell has 54.8 fF of wiring (pex).
 The largest nets are ckn and ckp (6.0 fF and 5.9 fF, from the clock
 buffers to the master, slave and RETQ latch), s2 and b1 (5.6 fF and 5.5 fF,
 between the slave and the balloon), and rqb and rq (4.7 fF and 3.8 fF, from
-the RETQ latch to the slave's shared devices). On the first layout, a CLK
-to Q run at tt (a deck run by hand, not kept) gave 897 ps on the extracted
-netlist, 522 ps with its wiring capacitors taken out, 786 ps with its
-junction areas taken out instead, and 413 ps on that schematic.
+the RETQ latch to the slave's shared devices). On the layout drawn before
+the speed changes, a CLK to Q deck at tt, which is not committed, gave
+897 ps on the extracted netlist, 522 ps with its wiring capacitors taken
+out, 786 ps with its junction areas taken out instead, and 413 ps on that
+schematic.
