@@ -1,0 +1,8 @@
+library (garbled_semicolon) {
+  time_unit : "1ns";
+  cell (one) {
+    pin (A) { direction : input; }
+    pin (Y) { direction : output
+      function : "!A"; }
+  }
+}
