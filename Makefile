@@ -2,8 +2,9 @@
 # Makefile    builds and checks the ivsleep library
 # ------------------------------------------------------------------
 # make          every view of the library, into build/
+# make lib      characterises the extracted cells into build/lib and build/verilog
 # make block    places and routes the power-gated block into build/block
-# make check    views, extraction, block, tests and the whole sign-off run
+# make check    views, extraction, Liberty, block, tests and the whole sign-off run
 # make update   copies the built views over the committed ones
 
 CELLS   := ivsleep_tap ivsleep_header_8 ivsleep_headerhvt_8 ivsleep_ssinv_8 ivsleep_aobuf_8 \
@@ -11,11 +12,16 @@ CELLS   := ivsleep_tap ivsleep_header_8 ivsleep_headerhvt_8 ivsleep_ssinv_8 ivsl
 PYTHON  ?= python3
 MAGIC   := magic -dnull -noconsole -rcfile tech/ivsleep.magicrc
 SIGNOFF := signoff/ivsleep.toml
+comma   := ,
+space   := $(empty) $(empty)
 TIMED   := tech/timed.sh
 BLOCK   := build/block
 LYP     := $(FLOW_HOME)/platforms/sky130hd/sky130hd.lyp
+CORNERS := tt_025C_1v80 ss_100C_1v60
+TYPICAL := tt_025C_1v80
+JOBS    ?= $(shell nproc)
 
-.PHONY: all views setup template mag gds lef spice extract block block-flow test signoff check update clean
+.PHONY: all views setup template mag gds lef spice extract lib block block-flow test signoff check update clean
 
 all: setup views
 
@@ -59,6 +65,21 @@ build/spec/ivsleep.spec.toml: spec.yaml ivsleep/spec.py
 	@mkdir -p build/spec
 	$(PYTHON) -m ivsleep.spec spec.yaml $@
 
+# ---- characterisation --------------------------------------------
+# Every cell at every corner on the extracted netlists, then one
+# Liberty file a corner, and the Verilog models from the typical one.
+lib:
+	@rm -rf build/char build/lib build/verilog
+	@for corner in $(CORNERS); do \
+	    for cell in $(CELLS); do \
+	        $(PYTHON) -m ivsleep.characterise --cell $$cell --netlist build/extracted/$$cell.spice \
+	            --corner $$corner -j $(JOBS) || exit 1; \
+	    done; \
+	    $(PYTHON) -m ivsleep.liberty --corner $$corner --cells $(subst $(space),$(comma),$(CELLS)) \
+	        --out build/lib/ivsleep__$$corner.lib || exit 1; \
+	done
+	$(PYTHON) -m ivsleep.verilog build/lib/ivsleep__$(TYPICAL).lib --out build/verilog
+
 # ---- block -------------------------------------------------------
 # Netlist, place and route, GDS from the cells' own layouts, figures
 # and a picture. Each step's log is in build/block. block-flow runs on
@@ -93,6 +114,7 @@ signoff:
 check: setup
 	@$(TIMED) views   $(MAKE) --no-print-directory views
 	@$(TIMED) extract $(MAKE) --no-print-directory extract
+	@$(TIMED) lib     $(MAKE) --no-print-directory lib
 	@$(TIMED) block   $(MAKE) --no-print-directory block-flow
 	@$(TIMED) pytest  $(MAKE) --no-print-directory test
 	@$(TIMED) signoff $(MAKE) --no-print-directory signoff
@@ -103,6 +125,8 @@ update: views
 	cp build/tech/ivsleep_16t.lef tech/ivsleep_16t.lef
 	cp build/spec/ivsleep.spec.toml signoff/ivsleep.spec.toml
 	$(PYTHON) -m ivsleep.block block/block.yaml block/ivsleep_block.v
+	cp build/lib/*.lib lib/
+	cp build/verilog/*.v verilog/
 	@for cell in $(CELLS); do \
 	    cp build/mag/$$cell.mag cells/$$cell/$$cell.mag; \
 	    cp build/lef/$$cell.lef lef/$$cell.lef; \

@@ -90,8 +90,10 @@ The following table lists the nine findings.
      - The RETN setup and hold searches of tests/cases/spec/retention.sp
        (schematic) and benches/retention.sp (extracted cell, run by
        ``signoff run``) judge the cell against this next_state, with D
-       opposite to Q. The Liberty logic and arcs checks are pending until
-       the Liberty exists.
+       opposite to Q. lib/ carries the same next_state with setup and hold
+       tables on RETN, and signoff's logic check steps the extracted cell
+       through it at tt and ss, while its arcs check runs each RETN setup
+       and hold at one table point.
    * - R8
      - Header leakage was only measured at KVDD = VDD.
      - medium

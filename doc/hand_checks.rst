@@ -127,3 +127,82 @@ tests/test_block.py compares the wire length with OpenROAD's own figure within
 (tests/cases/block/tiny.def), whose single routed net runs 2 um and then 3 um.
 A header device counts only where its channel reaches VPWR, and that case
 holds one device that does not.
+
+6. Characterisation figures
+---------------------------
+
+signoff's arcs check simulates the Liberty tables again, but not the
+definitions that the characteriser chose (doc/characterisation.rst). Each of
+them is checked once below, and each row is a test in
+tests/test_characterise.py or tests/test_liberty_views.py that runs on every
+``make check``.
+
+The first check runs the characteriser on a cell with hand-known figures,
+tests/cases/char/switchbuf.spice. Two ideal switches, which flip at half of
+vdd, pull Y to VPWR or VGND through 1 kohm, A carries 5 fF, and 1 Gohm joins
+VPWR to VGND. Any delay is then R C ln 2 and any 20-80 slew R C ln 4, the max
+capacitance is 1.5 ns over R ln 4, and the supplies give nothing beyond the
+load's C V\ :sup:`2`. The following table compares the figures at tt, input
+slew 0.15 ns and the largest load (1.08 pF).
+
+======================  ==============  ==============  ==========
+Figure                  Characteriser   Hand            Difference
+======================  ==============  ==============  ==========
+max_capacitance         1.08 pF         1.082 pF        -0.2 %
+cell_rise               748.5 ps        748.6 ps        -0.01 %
+cell_fall               742.8 ps        748.6 ps        -0.8 %
+rise_transition         1497.0 ps       1497.2 ps       -0.01 %
+rise_power              -5.8 fJ         0               0.17 % of C V\ :sup:`2`
+A capacitance           5.000 fF        5 fF            0.00 %
+Leakage, each state     3.243 nW        3.240 nW        +0.1 %
+======================  ==============  ==============  ==========
+
+A delay taken at 20% in place of 50%, or a slew at 10-90, misses R C ln 2 or
+R C ln 4 by more than 40%, and energy that kept the load's C V\ :sup:`2`
+would read 3.5 pJ. The tests allow 5% on delays and slews (an ideal switch
+flips at the first time step past its threshold), 1% on max_capacitance,
+capacitance and leakage, and 2% of C V\ :sup:`2` on energy.
+
+The max capacitance of the library's cells is checked by the table itself.
+Its last load was simulated again at every input slew, so at 0.15 ns the
+slowest slew there must be 1.5 ns. The following table gives the slowest
+slew at that point in the committed Liberty.
+
+===========  ==========================  ================  ==============
+Cell         Corner                      max_capacitance   Slowest slew
+===========  ==========================  ================  ==============
+AOBUF_8      tt_025C_1v80                1.49 pF           1505.2 ps
+SSINV_8      tt_025C_1v80                0.369 pF          1502.1 ps
+RETDFF_1     tt_025C_1v80                0.181 pF          1497.4 ps
+AOBUF_8      ss_100C_1v60                1.17 pF           1505.9 ps
+SSINV_8      ss_100C_1v60                0.282 pF          1501.0 ps
+RETDFF_1     ss_100C_1v60                0.142 pF          1504.7 ps
+===========  ==========================  ================  ==============
+
+SSINV_8's limit comes from its sleep mode, whose pull-up is the bare stack.
+The test allows 5%, so a limit set at half or twice the load fails.
+
+The setup of RETDFF_1 follows the library's own definition, which signoff
+does not repeat. A second set of trials at tt, with CLK and D both at 0.15 ns
+and Q into 1.81 fF, takes the rise_constraint entry of row 2, column 2
+(38.8 ps). The following table gives the trials.
+
+==================  ===========  =====================  ============
+D before CLK        Q takes D    CLK to Q               Against far
+==================  ===========  =====================  ============
+1000 ps             yes          335.1 ps               1.000
+38.8 ps (table)     yes          362.4 ps               1.082
+35.8 ps             no           not reached
+18.8 ps             no           not reached
+==================  ===========  =====================  ============
+
+The test fails if the table's entry does not pass, or if 3 ps less still
+passes, so a setup taken at the wrong edge of D or of CLK fails it.
+
+Each Verilog delay is a named entry of the typical Liberty, row 3 and
+column 3 of its cell_rise or cell_fall table. The test reads AOBUF_8's
+``(A => X)`` delays back from verilog/ivsleep_aobuf_8.v and compares them
+with those entries, rise with rise and fall with fall, and checks that the
+two differ, so a swap of rise and fall fails. It checks RETDFF_1's
+``$setup`` of rising D against row 2, column 2 of its rise_constraint in the
+same way.

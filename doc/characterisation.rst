@@ -1,0 +1,120 @@
+Characterisation
+================
+
+The Liberty files in lib/ and the Verilog models in verilog/ are written from
+ngspice runs on the netlists that ``signoff extract`` writes. ``make lib``
+runs the characteriser for every cell at tt_025C_1v80 and ss_100C_1v60,
+writes one Liberty file a corner into build/lib, and writes the Verilog models
+from the typical corner into build/verilog. ``make update`` copies both over
+the committed files, and signoff's rebuilt check compares them with a fresh
+build.
+
+1. Method
+---------
+
+Each cell has a short description, cells/CELL/CELL.yaml, that gives its
+supplies with their pg_type, the related power pin of each input, the
+function of each output, and where needed the legal input states, the
+conditions of separate arcs, the flip-flop group, the retention pin or the
+switch. The characteriser reads the description and the netlist, checks that
+their pins agree, and runs ngspice in batch on one thread a session. A session
+loads the kit's combined models once and runs one transient after another,
+each with its input waveforms and load set by ``alter``. ``-j`` sets the
+number of sessions at once, and each session has its own folder under
+build/char/CORNER/CELL. The corners are read from the [[corner]] entries of
+signoff/ivsleep.limits.toml, and every supply of the cell is held at the
+corner's vdd, times PIN_ratio where the corner gives one (kvdd_ratio).
+
+The conditions of every figure are given in the following table.
+
+=====================  ======================================================
+Item                   Condition
+=====================  ======================================================
+Input waveform         straight ramp, full swing in slew / 0.6
+Delay                  50% of the input swing to 50% of the output swing
+Slew                   20% to 80% of the output swing
+Input slews            0.01, 0.04, 0.15, 0.5 and 1.5 ns
+Loads                  0.01, 0.04, 0.13, 0.4 and 1.0 times max_capacitance
+Constraint slews       0.01, 0.15 and 1.5 ns, clock by constrained pin
+max_capacitance        load at which the slowest output slew reaches 1.5 ns
+                       at an input slew of 0.15 ns
+Energy                 supply energy of one edge, less the state's leakage,
+                       less C V\ :sup:`2` of the load on a rising output
+Leakage                operating point of each legal state; a flip-flop is
+                       set by clock pulses and read after 10 us
+Capacitance            input charge over swing at 0.15 ns, rise and fall
+Setup and hold         least offset at which the output takes the right
+                       value with at most 10% more clock-to-output delay
+=====================  ======================================================
+
+2. Choices within the method
+----------------------------
+
+Where an arc can be sensitised in more than one way, each side state is run,
+and each table entry takes the slowest; its slew and energy go with it. A
+cell description may instead list conditions, and each condition becomes an
+arc of its own with ``when`` and ``sdf_cond``. SSINV_8 does this for its two
+modes (SLEEP low and SLEEP_B high, and the reverse), so that STA can take the
+active mode by case analysis, and signoff runs it with the legal states
+``SLEEP ^ SLEEP_B``.
+
+max_capacitance is found in two steps. The output slew is fitted as straight
+in load between 10 fF and 100 fF, on every arc and side state, and the load
+where the fit reaches 1.5 ns is run once more and scaled by the slew found
+there. The weakest arc sets the output's limit.
+
+A setup or hold is searched separately at each of the nine points of its
+table, by 11 steps of bisection between -1.0 ns and 1.5 ns, so that the
+result lies within 1.2 ps above the boundary. The search runs the output
+into the least load of its tables, where a disturbed output swings furthest.
+Where the flip-flop's next state is kept either way (RETN falling, or RETN
+rising at hold), the trial passes when the output stays on its rail and never
+crosses half the swing. Every state of the other inputs and of the flip-flop
+that makes the constrained pin matter is searched, and each entry takes the
+worst.
+
+Input pins whose edges move no output carry internal power tables of their
+own (CLK with D equal to Q, and D and RETN while CLK is low), each entry the
+worst over those states. The energy of a clock edge that moves Q is in Q's
+table, from the rising clock to the falling one.
+
+3. Liberty attributes of the power-management cells
+---------------------------------------------------
+
+Every cell has pg_pin groups for VPWR, VGND, VDD and KVDD, and every signal
+pin names its related power and ground pins. The attributes that mark the
+power-management cells are given in the following table.
+
+=================  ===========================================================
+Cell               Attributes
+=================  ===========================================================
+HEADER_8,          switch_cell_type coarse_grain; SLEEP is the switch_pin;
+HEADERHVT_8        VPWR is internal_power with switch_function "SLEEP" and
+                   pg_function "VDD"; VDD is primary_power
+AOBUF_8            always_on; A and X are related to KVDD
+RETDFF_1           retention_cell; retention_pin (save_restore, "1") on RETN;
+                   KVDD is backup_power; next_state "(D&RETN)|(IQ&!RETN)"
+TAP, FILL_1,       no signal pin; dont_use and dont_touch
+FILL_4
+=================  ===========================================================
+
+The headers carry no timing. Their on-resistance, droop and leakage are
+judged by benches/header_load.sp and benches/header_leak.sp.
+
+4. Verilog models
+-----------------
+
+ivsleep/verilog.py writes each model from the typical Liberty: the ports of
+the Liberty cell, with the power pins under ``USE_POWER_PINS``, a continuous
+assignment or a flip-flop from the Liberty function, and a specify block. Each
+delay is the middle entry (row 3, column 3) of its cell_rise or cell_fall
+table, and each setup or hold the middle entry (row 2, column 2) of its
+constraint table. A negative setup or hold is written as 0. The header of
+each file states the entry it uses.
+
+5. Running time
+---------------
+
+``make lib`` prints the seconds of each cell and corner, and ``make check``
+the time of the whole stage. RETDFF_1 takes almost all of it, in its
+constraint searches: 12 searches of 13 sessions each at every corner.

@@ -1,0 +1,102 @@
+# ------------------------------------------------------------------
+# test_liberty_views.py    committed Liberty and Verilog against second runs
+# ------------------------------------------------------------------
+"""Max capacitance, the setup definition and the Verilog delays, each checked once."""
+
+import re
+from pathlib import Path
+
+import pytest
+
+from ivsleep import celldesc, characterise, libparse, spice
+
+LIB = {corner: Path(f"lib/ivsleep__{corner}.lib") for corner in ("tt_025C_1v80", "ss_100C_1v60")}
+EXTRACTED = Path("build/extracted/ivsleep_retdff_1.spice")
+
+
+def numbers(text):
+    return [float(value) for value in text.replace('"', "").split(",")]
+
+
+def cell_group(corner, name):
+    library = libparse.read(LIB[corner])
+    return library.find("cell", name)
+
+
+def timing_table(pin, kind, related=None):
+    for timing in pin.all("timing"):
+        if related is None or timing.get("related_pin").strip('"') == related:
+            group = timing.find(kind)
+            rows = [numbers(row) for row in group.complex("values")]
+            return numbers(group.complex("index_1")[0]), numbers(group.complex("index_2")[0]), rows
+    raise AssertionError(f"no {kind} table")
+
+
+# ---- max capacitance ---------------------------------------------------------
+# The last load of each table is the max capacitance, and the table there was
+# simulated again, so its slowest slew at the middle input slew must be the
+# library's max transition.
+@pytest.mark.parametrize("corner", sorted(LIB))
+@pytest.mark.parametrize("cell, output", [("ivsleep_aobuf_8", "X"), ("ivsleep_ssinv_8", "Y"),
+                                          ("ivsleep_retdff_1", "Q")])
+def test_max_capacitance_gives_max_transition(corner, cell, output):
+    pin = cell_group(corner, cell).find("pin", output)
+    limit = float(pin.get("max_capacitance"))
+    slowest = 0.0
+    for timing in pin.all("timing"):
+        for kind in ("rise_transition", "fall_transition"):
+            group = timing.find(kind)
+            loads = numbers(group.complex("index_2")[0])
+            assert loads[-1] == pytest.approx(limit, rel=1e-4)
+            slowest = max(slowest, numbers(group.complex("values")[2])[-1])
+    assert slowest == pytest.approx(characterise.MAX_TRANSITION * 1e9, rel=0.05)
+
+
+# ---- which table entry each Verilog delay is -----------------------------------------
+def test_verilog_delay_is_middle_table_entry():
+    pin = cell_group("tt_025C_1v80", "ivsleep_aobuf_8").find("pin", "X")
+    rise = timing_table(pin, "cell_rise")[2][2][2]
+    fall = timing_table(pin, "cell_fall")[2][2][2]
+    text = Path("verilog/ivsleep_aobuf_8.v").read_text()
+    found = re.search(r"\(A => X\) = \(([\d.]+), ([\d.]+)\)", text)
+    assert found, "no A to X delay in the model"
+    assert float(found.group(1)) == pytest.approx(rise, rel=1e-3)
+    assert float(found.group(2)) == pytest.approx(fall, rel=1e-3)
+    assert float(found.group(1)) != pytest.approx(fall, rel=1e-3)
+
+
+def test_verilog_setup_is_middle_constraint_entry():
+    pin = cell_group("tt_025C_1v80", "ivsleep_retdff_1").find("pin", "D")
+    for timing in pin.all("timing"):
+        if timing.get("timing_type") == "setup_rising":
+            rise = numbers(timing.find("rise_constraint").complex("values")[1])[1]
+    text = Path("verilog/ivsleep_retdff_1.v").read_text()
+    found = re.search(r"\$setup\(posedge D, posedge CLK, ([-\d.]+)\)", text)
+    assert found, "no setup of rising D in the model"
+    assert float(found.group(1)) == pytest.approx(max(rise, 0.0), abs=1e-4)
+
+
+# ---- setup to the library's own definition -------------------------------------------
+# A second set of trials at one table point: the flop must take D with at most
+# PUSHOUT more clock-to-output delay at the table's setup, and not 3 ps earlier.
+def test_setup_entry_is_the_pushout_boundary(tmp_path):
+    pin = cell_group("tt_025C_1v80", "ivsleep_retdff_1").find("pin", "D")
+    timing = next(t for t in pin.all("timing") if t.get("timing_type") == "setup_rising")
+    setup = numbers(timing.find("rise_constraint").complex("values")[1])[1] * 1e-9
+    cell = celldesc.load("cells/ivsleep_retdff_1/ivsleep_retdff_1.yaml")
+    corner = spice.load_corner("signoff/ivsleep.limits.toml", "tt_025C_1v80")
+    bench = characterise.Bench(cell, EXTRACTED, corner, tmp_path)
+    case = characterise.constraint_cases(cell, "D", "setup", 1)[0]
+    load = float(cell_group("tt_025C_1v80", "ivsleep_retdff_1").find("pin", "Q").get("max_capacitance")) \
+        * characterise.LOAD_SHARES[0] * 1e-12
+    slew = characterise.CONSTRAINT_SLEWS[1]
+    offsets = [1e-9, setup, setup - 3e-12]
+    plans = [characterise.constraint_run(bench, "D", "setup", 1, case, slew, slew, offset, load)
+             for offset in offsets]
+    waves = bench.run("trials", [run for run, _ in plans], characterise.CONSTRAINT_RELTOL)
+    far = characterise.judge(bench, waves[0], plans[0][1], case, None)
+    assert far[0]
+    at = characterise.judge(bench, waves[1], plans[1][1], case, far[1])
+    early = characterise.judge(bench, waves[2], plans[2][1], case, far[1])
+    assert at[0], f"fails at the table's setup {setup * 1e12:.1f} ps"
+    assert not early[0], f"still passes 3 ps before the table's setup {setup * 1e12:.1f} ps"

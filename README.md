@@ -16,8 +16,9 @@ command below installs the Python packages that it needs with pip.
 | Command      | What it does |
 |--------------|--------------|
 | `make`       | builds every view of the library into build/ |
+| `make lib`   | characterises every cell at tt and ss into build/lib, and writes the Verilog models into build/verilog |
 | `make block` | places and routes the power-gated block into build/block, with its GDS, figures and a picture |
-| `make check` | builds the views, extracts the cells, builds the block, runs pytest and runs `signoff run signoff/ivsleep.toml` whole |
+| `make check` | builds the views, extracts and characterises the cells, builds the block, runs pytest and runs `signoff run signoff/ivsleep.toml` whole |
 
 `make check` is the test command, and .ci/run calls it. It prints the time
 that each stage took.
@@ -37,22 +38,38 @@ The folders are given in the following table.
 | block/     | block netlist source and its generated Verilog, OpenROAD flow, GDS and picture scripts |
 | cells/     | one folder for each cell: schematic, symbol, layout generator and its generated .mag |
 | tech/      | site LEF, and the Magic, Netgen and xschem set-up pointing into PDK_ROOT |
-| ivsleep/   | Python package: template reader, writer of the spec rows, block netlist writer and block report |
+| ivsleep/   | Python package: template reader, spec rows, block netlist and report, characteriser, Liberty and Verilog writers |
 | benches/   | ngspice benches that signoff runs on the extracted cells |
 | lef/       | LEF abstracts written by Magic |
+| lib/       | Liberty at tt_025C_1v80 and ss_100C_1v60, written by ivsleep/liberty.py |
+| verilog/   | Verilog models, written from the typical Liberty by ivsleep/verilog.py |
 | signoff/   | sign-off configuration, locked limits, generated spec rows, pending list |
 | tests/     | pytest, tests/cases/ (decks and inputs written here), tests/faults/ (fault patches and planted test bugs) |
-| doc/       | design review table, hand checks, block report |
+| doc/       | design review table, hand checks, block report, characterisation |
 
 spec.yaml holds the design targets of the speed figures, each with the
 calculation or schematic run that set it. ivsleep/spec.py turns it into the
 [[spec]] rows of signoff/ivsleep.spec.toml.
 
-Views in lef/, tech/ivsleep_16t.lef, cells/*/*.mag and block/ivsleep_block.v
-are generated. `make update` copies fresh ones over them, and signoff's
+Views in lef/, lib/, verilog/, tech/ivsleep_16t.lef, cells/*/*.mag and
+block/ivsleep_block.v are generated. `make update` copies fresh ones over them, and signoff's
 rebuilt check compares them with a fresh build.
 
-## 3. Tools
+## 3. Characterisation
+
+Each cell folder holds a short description (CELL.yaml) of the cell's pins,
+supplies and function. The characteriser runs ngspice on the netlist that
+`signoff extract` writes, and takes any other cell in the same way:
+
+    python -m ivsleep.characterise --cell NAME --netlist PATH --corner CORNER \
+        [--describe NAME.yaml] [--corners FILE.toml] [--out NAME.json] [-j JOBS]
+    python -m ivsleep.liberty --corner CORNER --cells NAME,... --out FILE.lib
+    python -m ivsleep.verilog FILE.lib --out DIR
+
+The corners are read from signoff/ivsleep.limits.toml. doc/characterisation.rst
+gives the grids, thresholds and the definitions of each figure.
+
+## 4. Tools
 
 The views are built with xschem, Magic and ngspice, as the plan names them.
 The block is placed and routed by OpenROAD on the sky130hd platform's
