@@ -116,5 +116,62 @@ each file states the entry it uses.
 ---------------
 
 ``make lib`` prints the seconds of each cell and corner, and ``make check``
-the time of the whole stage. RETDFF_1 takes almost all of it, in its
-constraint searches: 12 searches of 13 sessions each at every corner.
+the time of the whole stage. RETDFF_1 takes almost all of it, in its 12
+setup and hold searches of 13 sessions each at every corner. The following
+table gives the seconds of ``bash .ci/run`` at 8a42899 under ``taskset -c
+0,1``, so with two workers on two cores.
+
+===========  ============  ============
+Cell         tt_025C_1v80  ss_100C_1v60
+===========  ============  ============
+HEADER_8     0.7 s         0.7 s
+HEADERHVT_8  0.7 s         0.7 s
+SSINV_8      6.4 s         6.6 s
+AOBUF_8      3.5 s         3.3 s
+RETDFF_1     329.9 s       315.0 s
+===========  ============  ============
+
+TAP, FILL_1 and FILL_4 need no simulation. The whole lib stage took 678 s.
+
+6. Beside the kit's cells
+-------------------------
+
+``python -m ivsleep.kitcompare --corner CORNER`` reads the committed Liberty
+and the kit's sky130_fd_sc_hd Liberty of the same corner, and sets each cell
+beside its nearest kit cell at an input slew of 0.15 ns. Delay and slew are
+the slower edge, energy the mean of the rising and falling edge, and input
+capacitance that of the arc's input. SSINV_8 is read in its active mode. Both
+tables were read from lib/ at the commit that added this section.
+
+The following table gives tt_025C_1v80.
+
+================  =======  ========  ========  =======  =========  ==========  ========
+Cell              Load fF  Area um2  Delay ps  Slew ps  Energy fJ  Leakage nW  Input fF
+================  =======  ========  ========  =======  =========  ==========  ========
+ivsleep_aobuf_8   50       15.01     166.2     63.2     55.4       2.69        4.79
+hd buf_8          50       15.01     193.4     91.6     54.2       0.00742     7.01
+ivsleep_ssinv_8   50       22.52     184.1     171.1    10.9       1.34        17.27
+hd inv_8          50       11.26     132.9     93.5     16.9       0.00605     17.65
+ivsleep_retdff_1  5        137.63    425.7     82.2     99.6       3.69        2.82
+hd dfxtp_1        5        20.02     351.6     61.2     19.0       0.00844     1.79
+================  =======  ========  ========  =======  =========  ==========  ========
+
+The following table gives ss_100C_1v60.
+
+================  =======  ========  ========  =======  =========  ==========  ========
+Cell              Load fF  Area um2  Delay ps  Slew ps  Energy fJ  Leakage nW  Input fF
+================  =======  ========  ========  =======  =========  ==========  ========
+ivsleep_aobuf_8   50       15.01     210.9     81.0     44.2       12.6        4.72
+hd buf_8          50       15.01     297.0     143.7    45.6       12.2        6.86
+ivsleep_ssinv_8   50       22.52     226.5     223.1    8.9        6.28        16.99
+hd inv_8          50       11.26     179.6     135.6    14.8       9.55        17.61
+ivsleep_retdff_1  5        137.63    628.7     113.1    79.8       20.1        2.79
+hd dfxtp_1        5        20.02     686.0     100.9    16.1       14.7        1.66
+================  =======  ========  ========  =======  =========  ==========  ========
+
+AOBUF_8 takes the area of buf_8 and is faster into 50 fF, with two thirds
+of its input capacitance. SSINV_8 pays twice the area of inv_8 and 39% more
+delay at tt for its sleep devices. RETDFF_1, on the 16-track row and with its
+balloon latch, RETQ latch and restore driver, takes almost seven times the
+area of dfxtp_1 and five times the energy of a clock edge that moves Q. It
+is slower than dfxtp_1 at tt and faster at ss.

@@ -111,9 +111,11 @@ The following table lists the nine findings.
        block/flow.tcl the core-minutes of each of its own stages.
        ``bash .ci/run`` on a clean clone at 9888cd0, run under ``taskset -c
        0,1`` so that it had two cores, took 300 s: views 22 s, extract 32 s,
-       block 59 s, pytest 45 s and signoff 142 s. Characterisation is not
-       built yet, and its 25 core-minutes are the largest part of the
-       budget still untested.
+       block 59 s, pytest 45 s and signoff 142 s. With characterisation
+       added, the same run at 8a42899 took 18 min 51 s: views 16 s,
+       extract 21 s, lib 678 s, block 49 s, pytest 47 s and signoff 309 s.
+       The lib stage is at most 22.6 core-minutes on its two cores, within
+       the 25 planned.
 
 2. Cases from the second review
 -------------------------------

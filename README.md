@@ -67,7 +67,9 @@ supplies and function. The characteriser runs ngspice on the netlist that
     python -m ivsleep.verilog FILE.lib --out DIR
 
 The corners are read from signoff/ivsleep.limits.toml. doc/characterisation.rst
-gives the grids, thresholds and the definitions of each figure.
+gives the grids, thresholds and the definitions of each figure, and
+`python -m ivsleep.kitcompare --corner CORNER` sets the cells beside their
+nearest sky130_fd_sc_hd cells.
 
 ## 4. Tools
 
