@@ -480,18 +480,12 @@ def leakage(bench):
         return [{"when": when, "value": float(bench.power(wave)[0])}
                 for (_, _, when), wave in zip(states, waves)]
     edges, windows, now = [], [], 0.1e-9
-    start = {pin: 0 for pin in cell.inputs}
     for values, held, _ in states:
-        if cell.kind == "flop":
-            more, now = reach(cell, held, values, now)
-            edges += more
-        else:
-            edges += [(now, pin, values[pin], FAST) for pin in cell.inputs]
-            now += ramp(FAST)
+        more, now = reach(cell, held, values, now)
+        edges += more
         windows.append((now + 0.8 * SETTLE, now + SETTLE))
         now += SETTLE + 0.1e-9
-    if cell.kind == "flop":
-        start = {**loader(cell, states[0][1]), cell.clock: 0}
+    start = {**loader(cell, states[0][1]), cell.clock: 0}
     run = spice.Run("leakage", bench.stimulus(start, edges, now), {}, now, SETTLE / 1000)
     wave = bench.run("leakage", [run])[0]
     power = bench.power(wave)
