@@ -6,7 +6,9 @@
 import itertools
 import re
 
-TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([01])|(.))")
+TOKEN    = re.compile(r"\s+|[A-Za-z_][A-Za-z0-9_]*|[0-9][A-Za-z0-9_]*|.")
+NAME     = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")
+OPERAND  = re.compile(r"^([A-Za-z_(!]|[01]$)")
 
 
 class FunctionError(ValueError):
@@ -14,88 +16,79 @@ class FunctionError(ValueError):
 
 
 class Function:
-    """A Liberty function such as "(D&RETN)|(IQ&!RETN)"."""
+    """A Liberty function such as "(D&RETN)|(IQ&!RETN)".
+
+    Precedence runs as in Liberty: ' and ! first, then ^, then & (also *
+    or a space), then | (also +). The tree is (name, X), (const, 0 or 1),
+    (not, a) or (and|or|xor, a, b).
+    """
 
     def __init__(self, text):
         self.text = text
-        self.tokens = self._tokenise(text)
+        self.tokens = [token for token in TOKEN.findall(text or "") if not token.isspace()]
+        if not self.tokens:
+            raise FunctionError("is empty")
+        for token in self.tokens:
+            if token.isdigit() and token not in ("0", "1"):
+                raise FunctionError(f"{text!r}: the constant {token} is not 0 or 1")
+            if not (token[0].isalnum() or token[0] == "_" or token in "!'&*|+^()"):
+                raise FunctionError(f"{text!r}: unknown operator {token!r}")
         self.position = 0
-        self.tree = self._or()
-        if self.position != len(self.tokens):
-            raise FunctionError(f"'{text}': unexpected '{self.tokens[self.position][1]}'")
+        self.tree = self._either()
+        if self.position < len(self.tokens):
+            raise FunctionError(f"{text!r}: unexpected {self.tokens[self.position]!r}")
         self.names = sorted(self._names(self.tree))
 
     # ---- parser ----------------------------------------------------
-    @staticmethod
-    def _tokenise(text):
-        tokens = []
-        for name, constant, other in TOKEN.findall(text.strip()):
-            if name:
-                tokens.append(("name", name))
-            elif constant:
-                tokens.append(("const", int(constant)))
-            elif other in "!&|^()'*+":
-                tokens.append(("op", other))
-            elif other.strip():
-                raise FunctionError(f"'{text}': unknown operator '{other}'")
-        if not tokens:
-            raise FunctionError("empty function")
-        return tokens
-
     def _peek(self):
-        return self.tokens[self.position] if self.position < len(self.tokens) else (None, None)
+        return self.tokens[self.position] if self.position < len(self.tokens) else ""
 
     def _take(self):
-        token = self._peek()
         self.position += 1
-        return token
-
-    def _or(self):
-        node = self._xor()
-        while self._peek() in (("op", "|"), ("op", "+")):
-            self._take()
-            node = ("or", node, self._xor())
-        return node
-
-    def _xor(self):
-        node = self._and()
-        while self._peek() == ("op", "^"):
-            self._take()
-            node = ("xor", node, self._and())
-        return node
-
-    def _and(self):
-        node = self._not()
-        while True:
-            kind, value = self._peek()
-            if (kind, value) in (("op", "&"), ("op", "*")):
-                self._take()
-            elif kind not in ("name", "const") and (kind, value) not in (("op", "!"), ("op", "(")):
-                return node
-            node = ("and", node, self._not())
-
-    def _not(self):
-        if self._peek() == ("op", "!"):
-            self._take()
-            return ("not", self._not())
-        node = self._atom()
-        while self._peek() == ("op", "'"):
-            self._take()
-            node = ("not", node)
-        return node
+        return self.tokens[self.position - 1]
 
     def _atom(self):
-        kind, value = self._take()
-        if kind == "name":
-            return ("name", value)
-        if kind == "const":
-            return ("const", value)
-        if (kind, value) == ("op", "("):
-            node = self._or()
-            if self._take() != ("op", ")"):
-                raise FunctionError(f"'{self.text}': unbalanced parenthesis")
-            return node
-        raise FunctionError(f"'{self.text}': expected a name, found '{value}'")
+        token = self._take() if self._peek() else ""
+        if token == "!":
+            return ("not", self._atom())
+        if token == "(":
+            tree = self._either()
+            if self._peek() != ")":
+                raise FunctionError(f"{self.text!r}: a ( is never closed")
+            self._take()
+        elif token in ("0", "1"):
+            tree = ("const", int(token))
+        elif token and NAME.match(token):
+            tree = ("name", token)
+        else:
+            raise FunctionError(f"{self.text!r}: expected a pin, 0, 1, ! or (, "
+                                f"found {token or 'the end'!r}")
+        while self._peek() == "'":
+            self._take()
+            tree = ("not", tree)
+        return tree
+
+    def _unequal(self):
+        tree = self._atom()
+        while self._peek() == "^":
+            self._take()
+            tree = ("xor", tree, self._atom())
+        return tree
+
+    def _both(self):
+        tree = self._unequal()
+        while self._peek() in ("&", "*") or OPERAND.match(self._peek()):
+            if self._peek() in ("&", "*"):
+                self._take()
+            tree = ("and", tree, self._unequal())
+        return tree
+
+    def _either(self):
+        tree = self._both()
+        while self._peek() in ("|", "+"):
+            self._take()
+            tree = ("or", tree, self._both())
+        return tree
 
     def _names(self, node):
         if node[0] == "name":

@@ -11,6 +11,7 @@ from pathlib import Path
 import numpy
 
 from ivsleep import libparse
+from ivsleep.libparse import numbers
 
 KIT = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__{corner}.lib"
 SLEW = 0.15
@@ -25,10 +26,6 @@ PAIRS = [
 
 class CompareError(ValueError):
     pass
-
-
-def numbers(text):
-    return [float(value) for value in text.replace('"', "").split(",")]
 
 
 def lookup(group, slew, load):

@@ -9,7 +9,7 @@ import re
 import sys
 from pathlib import Path
 
-from ivsleep import celldesc, spice
+from ivsleep import blockreport, celldesc, spice
 from ivsleep.characterise import MAX_TRANSITION, PUSHOUT
 from ivsleep.spice import TEMPLATES
 
@@ -57,14 +57,11 @@ def table(kind, template, index_1, index_2, values, scale, scale_2=PF, limit_2=N
 def area(lef, cell):
     """Width times height from the LEF macro's SIZE."""
     try:
-        text = Path(lef).read_text()
+        return round(blockreport.cell_area(Path(lef).read_text(), cell), 6)
     except OSError as error:
         raise LibertyWriteError(f"cannot read {lef}: {error}") from error
-    macro = re.search(rf"MACRO\s+{re.escape(cell)}\b(.*?)END\s+{re.escape(cell)}\b", text, re.S)
-    size = macro and re.search(r"SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", macro.group(1))
-    if not size:
-        raise LibertyWriteError(f"{lef} gives no SIZE of {cell}")
-    return round(float(size.group(1)) * float(size.group(2)), 6)
+    except blockreport.ReportError as error:
+        raise LibertyWriteError(f"{lef}: {error}") from error
 
 
 def sdf_condition(text):

@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------
 """Reads Liberty groups and attributes into a tree of Group objects."""
 
+import re
 from pathlib import Path
 
 PUNCTUATION = "(){}:;,"
@@ -244,6 +245,14 @@ def parse(text, source="<text>"):
         reader.fail(f"{_shown(token)} follows the end of {top.groups[0].kind} "
                     f"{_named(top.groups[0].args)}")
     return top.groups[0]
+
+
+def numbers(text):
+    """Floats of a Liberty list such as "0.01, 0.04" (quotes allowed)."""
+    try:
+        return [float(word) for word in re.split(r"[\s,]+", text.replace('"', "").strip()) if word]
+    except ValueError:
+        raise LibertyError(f"{text!r} is not a list of numbers") from None
 
 
 def read(path):

@@ -10,7 +10,8 @@ import sys
 import textwrap
 from pathlib import Path
 
-from ivsleep.libparse import LibertyError, read
+from ivsleep.boolean import Function, FunctionError
+from ivsleep.libparse import LibertyError, numbers, read
 
 # Usual sides of the delay and constraint tables
 DELAY_SIDE      = 5
@@ -35,77 +36,15 @@ class VerilogError(ValueError):
 
 # ---- Liberty functions -------------------------------------------
 
-FUNCTION_TOKEN = re.compile(r"\s+|[A-Za-z_][A-Za-z0-9_]*|[0-9][A-Za-z0-9_]*|.")
-STARTS_OPERAND = re.compile(r"^([A-Za-z_(!]|[01]$)")
-
-
 def expression(text, names, what):
-    """Tree of a Liberty function: (name, X), (const, 0 or 1), (not, a) or (and|or|xor, a, b)."""
-    tokens = [token for token in FUNCTION_TOKEN.findall(text) if not token.isspace()]
-    for token in tokens:
-        if token.isdigit() and token not in ("0", "1"):
-            raise VerilogError(f"{what} {text!r}: the constant {token} is not 0 or 1")
-        if not (token[0].isalnum() or token[0] == "_" or token in "!'&*|+^()"):
-            raise VerilogError(f"{what} {text!r}: unknown operator {token!r}")
-    position = 0
-
-    def peek():
-        return tokens[position] if position < len(tokens) else ""
-
-    def take():
-        nonlocal position
-        position += 1
-        return tokens[position - 1]
-
-    def atom():
-        token = take() if peek() else ""
-        if token == "!":
-            return ("not", atom())
-        if token == "(":
-            tree = either()
-            if peek() != ")":
-                raise VerilogError(f"{what} {text!r}: a ( is never closed")
-            take()
-        elif token in ("0", "1"):
-            tree = ("const", int(token))
-        elif token and IDENTIFIER.match(token):
-            if token not in names:
-                raise VerilogError(f"{what} {text!r} names {token}, which is no input pin or state of the cell")
-            tree = ("name", token)
-        else:
-            raise VerilogError(f"{what} {text!r}: expected a pin, 0, 1, ! or (, found {token or 'the end'!r}")
-        while peek() == "'":
-            take()
-            tree = ("not", tree)
-        return tree
-
-    def unequal():
-        tree = atom()
-        while peek() == "^":
-            take()
-            tree = ("xor", tree, atom())
-        return tree
-
-    def both():
-        tree = unequal()
-        while peek() in ("&", "*") or STARTS_OPERAND.match(peek()):
-            if peek() in ("&", "*"):
-                take()
-            tree = ("and", tree, unequal())
-        return tree
-
-    def either():
-        tree = both()
-        while peek() in ("|", "+"):
-            take()
-            tree = ("or", tree, both())
-        return tree
-
-    if not tokens:
-        raise VerilogError(f"{what} is empty")
-    tree = either()
-    if position < len(tokens):
-        raise VerilogError(f"{what} {text!r}: unexpected {tokens[position]!r}")
+    """Tree of a Liberty function (see ivsleep.boolean) whose pins are all among NAMES."""
+    try:
+        tree = Function(text).tree
+    except FunctionError as error:
+        raise VerilogError(f"{what} {error}") from None
+    unknown = sorted(names_of(tree) - set(names))
+    if unknown:
+        raise VerilogError(f"{what} {text!r} names {unknown[0]}, which is no input pin or state of the cell")
     return tree
 
 
@@ -162,8 +101,8 @@ def time_scale(library):
 
 def _numbers(text, where):
     try:
-        return [float(word) for word in re.split(r"[\s,]+", text.strip()) if word]
-    except ValueError:
+        return numbers(text)
+    except LibertyError:
         raise VerilogError(f"{where}: {text!r} is not a list of numbers") from None
 
 

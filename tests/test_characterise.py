@@ -216,6 +216,9 @@ def test_function_evaluates_liberty_syntax():
     assert next_state({"D": 1, "RETN": 1, "IQ": 0}) == 1
     assert Function("A B")({"A": 1, "B": 0}) == 0
     assert Function("A'")({"A": 0}) == 1
+    # ^ binds tighter than &, as in Liberty
+    assert Function("A^B&C")({"A": 1, "B": 0, "C": 0}) == 0
+    assert Function("A&B^C")({"A": 0, "B": 0, "C": 1}) == 0
 
 
 @pytest.mark.parametrize("text", ["A ~ B", "(A", "", "A &"])

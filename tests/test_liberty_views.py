@@ -9,13 +9,10 @@ from pathlib import Path
 import pytest
 
 from ivsleep import celldesc, characterise, libparse, spice
+from ivsleep.libparse import numbers
 
 LIB = {corner: Path(f"lib/ivsleep__{corner}.lib") for corner in ("tt_025C_1v80", "ss_100C_1v60")}
 EXTRACTED = Path("build/extracted/ivsleep_retdff_1.spice")
-
-
-def numbers(text):
-    return [float(value) for value in text.replace('"', "").split(",")]
 
 
 def cell_group(corner, name):
