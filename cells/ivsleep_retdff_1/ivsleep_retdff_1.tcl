@@ -109,14 +109,14 @@ set slots {
     {n retnb retnb {4}      {}}
 }
 
-# signal pins (lane net, track) and the balloon's storage nodes
+# signal pins (lane net, track), and the balloon and slave storage nodes
 set pins {
     CLK  in   7
     D    in   8
     RETN in   8
     Q    out  10
 }
-set probes {b1 13 b2 7}
+set probes {b1 13 b2 7 s1 8 s2 6}
 
 array set level {
     ptop      4.90
