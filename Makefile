@@ -29,7 +29,7 @@ setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e '.[test]'
 
 # ---- views -------------------------------------------------------
-views: template mag gds lef spice build/spec/ivsleep.spec.toml
+views: template mag gds lef spice build/spec/ivsleep.spec.toml build/benches/power_cycle.sp
 
 template:
 	$(PYTHON) -m ivsleep.template tcl template/ivsleep_16t.yaml build/template/ivsleep_16t.tcl
@@ -64,6 +64,11 @@ spice:
 build/spec/ivsleep.spec.toml: spec.yaml ivsleep/spec.py
 	@mkdir -p build/spec
 	$(PYTHON) -m ivsleep.spec spec.yaml $@
+
+build/benches/power_cycle.sp: block/ivsleep_block.v ivsleep/powercycle.py \
+                              ivsleep/templates/power_cycle.sp.j2 $(wildcard cells/*/*.yaml)
+	@mkdir -p build/benches
+	$(PYTHON) -m ivsleep.powercycle block/ivsleep_block.v --out $@
 
 # ---- characterisation --------------------------------------------
 # Every cell at every corner on the extracted netlists, then one
@@ -124,6 +129,7 @@ check: setup
 update: views
 	cp build/tech/ivsleep_16t.lef tech/ivsleep_16t.lef
 	cp build/spec/ivsleep.spec.toml signoff/ivsleep.spec.toml
+	cp build/benches/power_cycle.sp benches/power_cycle.sp
 	$(PYTHON) -m ivsleep.block block/block.yaml block/ivsleep_block.v
 	cp build/lib/*.lib lib/
 	cp build/verilog/*.v verilog/
