@@ -10,7 +10,7 @@ import yaml
 
 from ivsleep.boolean import Function, FunctionError, assignments
 
-KINDS = ("logic", "flop", "switch", "physical")
+KINDS = ("logic", "flop", "switch", "pulldown", "physical")
 PG_TYPES = ("primary_power", "primary_ground", "backup_power", "backup_ground",
             "internal_power", "internal_ground", "nwell", "pwell")
 KEYS = {"kind", "pg_pins", "inputs", "outputs", "legal", "when", "ff", "retention",
@@ -55,6 +55,11 @@ class Cell:
     @property
     def state(self):
         return self.ff["state"][0] if self.ff else None
+
+    @property
+    def pins_only(self):
+        """True where only the input pins are characterised."""
+        return self.kind in ("switch", "pulldown")
 
     def is_legal(self, values):
         return self.legal is None or bool(self.legal(values))

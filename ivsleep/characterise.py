@@ -440,7 +440,7 @@ def pin_tables(cell, submitted):
         entry = {"rise_capacitance": first["rise"]["capacitance"],
                  "fall_capacitance": first["fall"]["capacitance"]}
         entry["capacitance"] = (entry["rise_capacitance"] + entry["fall_capacitance"]) / 2
-        if quiet and cell.kind != "switch":
+        if quiet and not cell.pins_only:
             entry["index_1"] = SLEWS
             for sense in ("rise", "fall"):
                 entry[f"{sense}_power"] = [worst(result[i][sense]["energy"] for result in results)
@@ -640,7 +640,7 @@ def characterise(cell, netlist, corner, work, workers):
     if cell.kind == "physical":
         return result
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        if cell.kind == "switch":
+        if cell.pins_only:
             result["pins"] = pins(bench, pool)()
             return result
         arcs = flop_arcs(cell) if cell.kind == "flop" else logic_arcs(cell)

@@ -85,6 +85,8 @@ def cell_view(cell, result, cell_area):
         attributes.append("always_on : true;")
     if cell.kind == "switch":
         attributes += ["switch_cell_type : coarse_grain;", "dont_touch       : true;"]
+    if cell.kind == "pulldown":
+        attributes.append("dont_touch : true;")
     if cell.retention:
         attributes.append('retention_cell : "retention";')
 

@@ -5,6 +5,7 @@
 
 import json
 import math
+from concurrent.futures import Future
 from pathlib import Path
 
 import numpy
@@ -181,6 +182,37 @@ def test_cell_leakage_is_worst_state_in_both_orders():
     for values in ((1e-9, 3e-9), (3e-9, 1e-9)):
         view = liberty.cell_view(cell, leakage_result(values), 1.0)
         assert "cell_leakage_power : 3;" in view["attributes"]
+
+
+# ---- cells with input pins only --------------------------------------------------
+@pytest.fixture
+def pulldown(tmp_path):
+    path = tmp_path / "pulldown.yaml"
+    path.write_text("kind: pulldown\n"
+                    "pg_pins: {KVDD: backup_power, VDD: nwell, VGND: primary_ground, VPWR: primary_power}\n"
+                    "inputs: {SLEEP: KVDD}\n")
+    return celldesc.load(path)
+
+
+def test_pulldown_pin_takes_no_energy(pulldown):
+    edge = {"capacitance": 5e-15, "energy": 1e-15}
+    job = Future()
+    job.set_result([{"rise": edge, "fall": edge}] * len(characterise.SLEWS))
+    found = characterise.pin_tables(pulldown, {"SLEEP": (True, [job])})
+    assert set(found["SLEEP"]) == {"capacitance", "rise_capacitance", "fall_capacitance"}
+
+
+def test_pulldown_is_no_switch_in_liberty(pulldown):
+    pins = {"SLEEP": {"capacitance": 5e-15, "rise_capacitance": 5e-15, "fall_capacitance": 5e-15}}
+    view = liberty.cell_view(pulldown, {"pins": pins}, 17.5168)
+    assert view["attributes"] == ["dont_touch : true;"]
+    assert {pg["name"]: pg["type"] for pg in view["pg_pins"]}["VPWR"] == "primary_power"
+    assert not any(pg["extra"] for pg in view["pg_pins"])
+    sleep = view["pins"][0]
+    assert sleep["name"] == "SLEEP" and sleep["groups"] == []
+    assert "capacitance        : 0.005;" in sleep["attributes"]
+    assert "related_power_pin  : KVDD;" in sleep["attributes"]
+    assert not any("switch" in line for line in sleep["attributes"])
 
 
 # ---- index limits ------------------------------------------------------------------
