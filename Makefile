@@ -8,7 +8,7 @@
 # make update   copies the built views over the committed ones
 
 CELLS   := ivsleep_tap ivsleep_header_8 ivsleep_headerhvt_8 ivsleep_ssinv_8 ivsleep_aobuf_8 \
-           ivsleep_retdff_1 ivsleep_fill_1 ivsleep_fill_4
+           ivsleep_retdff_1 ivsleep_discharge_1 ivsleep_fill_1 ivsleep_fill_4
 PYTHON  ?= python3
 MAGIC   := magic -dnull -noconsole -rcfile tech/ivsleep.magicrc
 SIGNOFF := signoff/ivsleep.toml

@@ -15,6 +15,7 @@ PORTS = {
     "ivsleep_ssinv_8":     "A SLEEP SLEEP_B KVDD VDD VGND VPWR Y",
     "ivsleep_aobuf_8":     "A KVDD VDD VGND VPWR X",
     "ivsleep_retdff_1":    "CLK D RETN KVDD VDD VGND VPWR Q",
+    "ivsleep_discharge_1": "SLEEP KVDD VDD VGND VPWR",
     "ivsleep_fill_1":      "KVDD VDD VGND VPWR",
     "ivsleep_fill_4":      "KVDD VDD VGND VPWR",
 }
@@ -43,6 +44,11 @@ def test_ssinv_devices():
     assert devices == ["XMN1", "XMN2", "XMNS", "XMP1", "XMP2", "XMPS"]
     assert "XMPS n1 SLEEP VPWR VDD sky130_fd_pr__pfet_01v8_hvt" in text
     assert "XMNS m1 SLEEP_B VGND VGND sky130_fd_pr__nfet_01v8 " in text
+
+
+def test_discharge_device():
+    text = (ROOT / "build" / "spice" / "ivsleep_discharge_1.spice").read_text()
+    assert "XMN1 VPWR SLEEP VGND VGND sky130_fd_pr__nfet_01v8 L=2 W=0.42 nf=1 m=1\n" in text
 
 
 def test_unknown_cell_fails(tmp_path):
