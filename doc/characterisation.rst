@@ -94,12 +94,20 @@ HEADERHVT_8        VPWR is internal_power with switch_function "SLEEP" and
 AOBUF_8            always_on; A and X are related to KVDD
 RETDFF_1           retention_cell; retention_pin (save_restore, "1") on RETN;
                    KVDD is backup_power; next_state "(D&RETN)|(IQ&!RETN)"
+DISCHARGE_1        dont_touch; SLEEP is related to KVDD; VPWR is primary_power,
+                   and no switch attribute is written
 TAP, FILL_1,       no signal pin; dont_use and dont_touch
 FILL_4
 =================  ===========================================================
 
 The headers carry no timing. Their on-resistance, droop and leakage are
 judged by benches/header_load.sp and benches/header_leak.sp.
+
+DISCHARGE_1 (description kind pulldown) is characterised as the headers are,
+by the capacitance of SLEEP alone. It only pulls VPWR to VGND while SLEEP is
+asserted and is not a power switch, so its Liberty carries no switch
+attribute and STA does not treat it as one. Its fall time and wake current
+are judged on the block by the power_cycle bench.
 
 4. Verilog models
 -----------------

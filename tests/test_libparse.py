@@ -17,7 +17,8 @@ def test_sample_tree():
     assert (library.kind, library.name) == ("library", "proto_tt")
     assert [cell.name for cell in library.all("cell")] == [
         "ivsleep_tap", "ivsleep_fill_1", "ivsleep_fill_4", "ivsleep_header_8",
-        "ivsleep_headerhvt_8", "ivsleep_ssinv_8", "ivsleep_aobuf_8", "ivsleep_retdff_1"]
+        "ivsleep_headerhvt_8", "ivsleep_ssinv_8", "ivsleep_aobuf_8", "ivsleep_retdff_1",
+        "ivsleep_discharge_1"]
     assert library.get("time_unit") == "1ns"
     assert library.complex("capacitive_load_unit") == ("1", "pf")
     assert library.find("operating_conditions").get("voltage") == "1.8"

@@ -16,7 +16,8 @@ ROOT   = Path(__file__).resolve().parents[1]
 SAMPLE = "tests/cases/liberty/sample_tt.lib"
 SHAPES = "tests/cases/liberty/shapes.lib"
 CELLS  = ["ivsleep_tap", "ivsleep_fill_1", "ivsleep_fill_4", "ivsleep_header_8",
-          "ivsleep_headerhvt_8", "ivsleep_ssinv_8", "ivsleep_aobuf_8", "ivsleep_retdff_1"]
+          "ivsleep_headerhvt_8", "ivsleep_ssinv_8", "ivsleep_aobuf_8", "ivsleep_retdff_1",
+          "ivsleep_discharge_1"]
 
 
 def run(*args):
@@ -90,6 +91,12 @@ def test_ports_and_cells_without_timing(tmp_path):
     assert "  input  SLEEP;\n" + power in header
     assert "output" not in header and "specify" not in header.split("`timescale")[1]
     assert "A power switch gets no specify block." in header
+
+    # DISCHARGE_1 has the header's ports but is no switch
+    discharge = models["ivsleep_discharge_1"]
+    assert "module ivsleep_discharge_1 (SLEEP\n`ifdef USE_POWER_PINS\n  , KVDD, VDD, VGND, VPWR\n" in discharge
+    assert "  input  SLEEP;\n" + power + "endmodule\n" in discharge
+    assert "The Liberty gives this cell no timing, so it has no specify block." in discharge
 
 
 # ---- table shapes ------------------------------------------------

@@ -154,4 +154,13 @@ library (proto_tt) {
       }
     }
   }
+  cell (ivsleep_discharge_1) {
+    area : 17.5168;
+    dont_touch : true;
+    pg_pin (VPWR) { pg_type : primary_power; voltage_name : VPWR; }
+    pg_pin (VGND) { pg_type : primary_ground; voltage_name : VGND; }
+    pg_pin (VDD) { pg_type : nwell; voltage_name : VDD; }
+    pg_pin (KVDD) { pg_type : backup_power; voltage_name : KVDD; }
+    pin (SLEEP) { direction : input; capacitance : 0.005; related_power_pin : KVDD; related_ground_pin : VGND; }
+  }
 }
