@@ -221,4 +221,8 @@ module ivsleep_block (
     .SLEEP(sleep_ao)
   );
 
+  ivsleep_discharge_1 sw_discharge_1_0 (
+    .SLEEP(sleep_ao)
+  );
+
 endmodule

@@ -12,9 +12,12 @@ signoff's routed check judges its GDS.
 Each bit goes from its input port d[i] through SSINV_8 into RETDFF_1, and Q
 goes straight to the output port q[i]. Three AOBUF_8 on KVDD drive SLEEP,
 SLEEP_B and RETN from their ports. The headers switch VDD onto the one VPWR
-of the domain. block/block.yaml lists these cells, and ivsleep/block.py writes
-the structural netlist block/ivsleep_block.v from it. A cell that joins the
-block later takes one line of block.yaml.
+of the domain, and one DISCHARGE_1 on the same SLEEP net pulls VPWR to VGND
+while the domain sleeps. DISCHARGE_1 is no header, so it is placed as an
+ordinary cell and is not counted in the header width. block/block.yaml lists
+these cells, and ivsleep/block.py writes the structural netlist
+block/ivsleep_block.v from it. A cell that joins the block later takes one
+line of block.yaml.
 
 The ports are given in the following table.
 
@@ -24,7 +27,7 @@ Port       Direction  Function
 clk        input      clock of the eight flip-flops, without a clock tree
 d[7:0]     input      data, inverted by SSINV_8 on the way to D
 q[7:0]     output     Q of the flip-flops
-sleep      input      turns the headers off, through AOBUF_8
+sleep      input      headers off and DISCHARGE_1 on, through AOBUF_8
 sleep_b    input      complement of sleep, to SSINV_8 through AOBUF_8
 retn       input      retention control of RETDFF_1, through AOBUF_8
 VDD        supply     true supply, met4 pins

@@ -161,7 +161,7 @@ exists, and stands in signoff/pending until then.
        behind HEADER_8, and at 0.50 of vdd (tt) and 0.075 of vdd (ss) behind
        HEADERHVT_8. With the stand-in it falls to at most 0.033 of vdd. A
        cell that pulls VPWR down in sleep is needed to meet the row on a real
-       block. The plan now lists DISCHARGE_1 for it, which is not drawn.
+       block. The plan now lists DISCHARGE_1 for it, and the block holds one.
      - ``rail_decay_floating`` (power_cycle bench), pending.
        tests/cases/study/rail_float.sp holds the runs.
    * - block_header_count

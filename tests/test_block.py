@@ -41,9 +41,10 @@ def test_netlist_holds_the_block(tmp_path):
     text = generate(tmp_path, source())
     counts = {cell: len(re.findall(rf"^  {cell} ", text, re.M)) for cell in (
         "ivsleep_retdff_1", "ivsleep_ssinv_8", "ivsleep_aobuf_8",
-        "ivsleep_header_8", "ivsleep_headerhvt_8")}
+        "ivsleep_header_8", "ivsleep_headerhvt_8", "ivsleep_discharge_1")}
     assert counts == {"ivsleep_retdff_1": 8, "ivsleep_ssinv_8": 8, "ivsleep_aobuf_8": 3,
-                      "ivsleep_header_8": 16, "ivsleep_headerhvt_8": 4}
+                      "ivsleep_header_8": 16, "ivsleep_headerhvt_8": 4, "ivsleep_discharge_1": 1}
+    assert re.search(r"^  ivsleep_discharge_1 \w+ \(\n    \.SLEEP\(sleep_ao\)\n  \);", text, re.M)
     assert ".D(p1[7])" in text and ".Q(q[7])" in text and ".A(d[7])" in text
 
 
