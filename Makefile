@@ -21,7 +21,7 @@ CORNERS := tt_025C_1v80 ss_100C_1v60
 TYPICAL := tt_025C_1v80
 JOBS    ?= $(shell nproc)
 
-.PHONY: all views setup template mag gds lef spice extract lib block block-flow test signoff check update clean
+.PHONY: all views setup template mag gds lef spice extract lib block block-flow test signoff check cycle-times update clean
 
 all: setup views
 
@@ -124,6 +124,17 @@ check: setup
 	@$(TIMED) pytest  $(MAKE) --no-print-directory test
 	@$(TIMED) signoff $(MAKE) --no-print-directory signoff
 	@cat build/stages.txt
+	@$(MAKE) --no-print-directory cycle-times
+
+# Transient time of each power cycle run that signoff made
+cycle-times:
+	@set -- build/signoff/ivsleep/spec/power_cycle/*/run.log; \
+	test -f "$$1" || { echo "power_cycle: no run log under build/signoff"; exit 1; }; \
+	for log in "$$@"; do \
+	    seconds=$$(sed -n 's/^Total analysis time (seconds) = //p' $$log); \
+	    test -n "$$seconds" || { echo "power_cycle: no time in $$log"; exit 1; }; \
+	    printf 'power_cycle %-30s %6.1f s\n' $$(basename $$(dirname $$log)) $$seconds; \
+	done
 
 # ---- committed views ---------------------------------------------
 update: views

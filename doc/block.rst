@@ -72,8 +72,8 @@ mcon and via1 cuts to its OBS. Without them the router dropped its own mcon
 3. Figures
 ----------
 
-The figures below come from ``bash .ci/run`` on a clean clone of the branch
-that brought the block (``make check``, 8 cores), read from
+The figures below come from ``make check`` on 8 cores after DISCHARGE_1
+joined the block, read from
 build/block/report.txt and build/block/stages.txt. ivsleep/blockreport.py
 reads them from the routed DEF, the LEF and the header schematics.
 
@@ -82,13 +82,13 @@ Figure               Value           Note
 ===================  ==============  =======================================
 Rows                 8               four pairs on a shared VPWR rail
 Core                 82.34 by 43.52  um, 3583.44 um2
-Cell area            1986.91 um2     fillers left out, taps counted
-Utilisation          0.555
-Instances            262             39 of the netlist, 32 taps, 191 fillers
+Cell area            2004.42 um2     fillers left out, taps counted
+Utilisation          0.559
+Instances            268             40 of the netlist, 32 taps, 196 fillers
 Header on VPWR       256 um          16 HEADER_8, pfet_01v8
 Header on VPWR, hvt  64 um           4 HEADERHVT_8, pfet_01v8_hvt
-Signal wire length   1204.5 um       met1 to met4, from the DEF
-Flow, all stages     24 s            1.4 core-minutes, nearly all routing
+Signal wire length   1315.7 um       met1 to met4, from the DEF
+Flow, all stages     10 s            0.7 core-minutes, nearly all routing
 ===================  ==============  =======================================
 
 On two cores, block/flow.tcl run under ``taskset -c 0,1`` with BLOCK_THREADS=2

@@ -41,20 +41,24 @@ The following table lists the nine findings.
      - high
      - A fixed sleep window, a stated 1 Mohm stand-in, vpwr_float_v in the
        datasheet, and no always-on gate fed from a floating VPWR node.
-     - tests/cases/study/rail_float.sp (schematic level, section 2). The
-       power_cycle bench is not built: pending rows
-       ``library:bench:power_cycle`` and ``ivsleep:spec:rail_decay``.
+     - tests/cases/study/rail_float.sp (schematic level, section 2).
+       benches/power_cycle.sp holds a fixed 1 us window with no stand-in
+       resistor. DISCHARGE_1 pulls VPWR down, and rail_decay gave at most
+       0.021 of vdd (ss, kvdd_ratio 0.95) in ``signoff run``
+       (doc/power_cycle.rst).
    * - R3
      - q_errors is 0 even for a balloon latch on VPWR, because stranded
        nodes restore correctly.
      - high
      - Labelled balloon nodes and the locked balloon_level row, which the
        balloon-on-VPWR fault must fail.
-     - RETDFF_1 is drawn, and its balloon nodes b1 and b2 are labelled in
-       the top cell, so benches/retention.sp reads them on the extracted
-       netlist. The power_cycle bench that judges balloon_level is not
-       written: pending rows ``ivsleep:spec:balloon_level`` and
-       ``library:fault:balloon_on_vpwr``.
+     - RETDFF_1's balloon nodes b1 and b2 are labelled in the top cell.
+       benches/power_cycle.sp reads them over the sleep window of all eight
+       bits, and balloon_level gave at least 0.989. The fault
+       balloon_on_vpwr (tests/faults/balloon_on_vpwr.patch) drops it to
+       0.32 to 0.36 and fails the row, while q_errors stays 0. The control
+       register of the same bench, with RETN held high, lost no bit either
+       (doc/power_cycle.rst).
    * - R4
      - Header ratings set at tt droop 6.5% to 7.7% at ss and 100 C.
      - medium
@@ -73,7 +77,9 @@ The following table lists the nine findings.
        16 HEADER_8 (256 um of pfet_01v8) on one VPWR. That is more than the
        160 um of header that the plan's block holds, so the block's header
        count follows this target (case block_header_count in section 2).
-       The real bench is pending (``ivsleep:spec:vpwr_edge``).
+       benches/power_cycle.sp judges it on the block, where every bit
+       switches at the store edge, and gave at least 0.9915. The block has
+       no BUF_16 yet, so that edge holds only the flip-flops and SSINV_8.
    * - R6
      - An ideal current sink drives VPWR negative once the header is off.
      - medium
@@ -122,8 +128,8 @@ The following table lists the nine findings.
 
 A second reading of the plan and the specification gave three cases, and the
 project's own run of the vpwr_edge target a fourth. They are listed below.
-S1 to S3 are kept as rows of spec.yaml, so that each is judged once its bench
-exists, and stands in signoff/pending until then.
+S1 and S2 are kept as rows of spec.yaml, and S3 is judged by the locked
+rail_decay row.
 
 .. list-table::
    :header-rows: 1
@@ -152,8 +158,11 @@ exists, and stands in signoff/pending until then.
      - tests/cases/retention/retention_cycle.sp forces the slave nodes of
        two schematic flops in this way and finds Q restored at tt and ss. With
        the restore driver taken out of a copy of the stand-in, the same deck
-       gave 2 errors at tt and 1 at ss. The power_cycle bench is not built.
-     - ``retained_bits_forced`` (power_cycle bench), pending.
+       gave 2 errors at tt and 1 at ss. benches/power_cycle.sp forces every
+       slave of the block and reads 0 errors at tt and ss.
+     - ``retained_bits_forced``, met. The fault retdff_restore_disabled
+       (tests/faults/retdff_restore_disabled.patch), whose restore driver
+       has no supply, fails it with 4 bits, the four that store 0.
    * - S3
      - The locked rail_decay row passes only because of the 1 Mohm stand-in.
        A block has no such resistor, and its VPWR floats far above 0.1 of vdd.
@@ -162,8 +171,11 @@ exists, and stands in signoff/pending until then.
        HEADERHVT_8. With the stand-in it falls to at most 0.033 of vdd. A
        cell that pulls VPWR down in sleep is needed to meet the row on a real
        block. The plan now lists DISCHARGE_1 for it, and the block holds one.
-     - ``rail_decay_floating`` (power_cycle bench), pending.
-       tests/cases/study/rail_float.sp holds the runs.
+     - The locked ``rail_decay`` row, judged in benches/power_cycle.sp on
+       the block's own netlist with DISCHARGE_1 and no stand-in resistor,
+       gave at most 0.021 of vdd. The separate rail_decay_floating row is
+       dropped, because rail_decay now judges the same rail.
+       tests/cases/study/rail_float.sp holds the schematic runs.
    * - block_header_count
      - The vpwr_edge target needs at least 256 um of pfet_01v8 header on one
        VPWR, more than the plan's block held.

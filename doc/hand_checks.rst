@@ -116,10 +116,10 @@ for the block of doc/block.rst.
 Figure               Report           Hand count or second reading                  Agreement
 ===================  ===============  ============================================  =========
 Core area            3583.4368 um2    (3 x 59 x 0.46 + 0.92) um x 8 x 5.44 um       exact
-Utilisation          0.5545           1986.9056 um2 / 3583.4368 um2                 exact
+Utilisation          0.5594           2004.4224 um2 / 3583.4368 um2                 exact
 Header, pfet_01v8    256 um           16 HEADER_8 x 16 um (W of XMP1)               exact
 Header, hvt          64 um            4 HEADERHVT_8 x 16 um                         exact
-Signal wire length   1204.5 um        1202.3 um from OpenROAD's report_wire_length  +0.18 %
+Signal wire length   1315.7 um        1313.3 um from OpenROAD's report_wire_length  +0.18 %
 ===================  ===============  ============================================  =========
 
 tests/test_block.py compares the wire length with OpenROAD's own figure within
@@ -206,3 +206,61 @@ with those entries, rise with rise and fall with fall, and checks that the
 two differ, so a swap of rise and fall fails. It checks RETDFF_1's
 ``$setup`` of rising D against row 2, column 2 of its rise_constraint in the
 same way.
+
+7. Power cycle against the rail's own figures
+---------------------------------------------
+
+discharge_ns and wake_ns of benches/power_cycle.sp are set beside figures
+of the same domain taken without a transient. The study deck
+tests/cases/study/vpwr_static.sp holds VPWR with a source on the extracted
+cells of the block's domain and prints its capacitance, its net pull-down
+current, the headers' on-resistance and a table of the headers' current
+over gate and rail voltage. It was run as ``ngspice -b
+tests/cases/study/vpwr_static.sp tests/cases/spec/ss_100C_1v60.inc`` at
+kvdd_ratio 0.95, the case where both times are longest. The bench figures
+come from ``signoff run signoff/ivsleep.toml`` on the same build.
+
+The following table gives the inputs.
+
+==========================  ==========  ==========================================
+Input                       Value       Source
+==========================  ==========  ==========================================
+C of VPWR at vdd            0.988 pF    ac at 1 MHz, headers off
+C of VPWR at 0.1 vdd        0.310 pF    the same
+Charge, 0.02 to 0.9 vdd     0.959 pC    sum of C dV over 40 steps
+DISCHARGE_1 on-resistance   38.5 kohm   50 mV over its current, SLEEP at KVDD
+Headers' on-resistance      14.8 ohm    50 mV below vdd, all 20 headers, SLEEP 0
+Plan's hand figure          15.5 ohm    4.8 kohm um / 256 um with 5.8 kohm um / 64 um
+SLEEP net fall, 20-80 %     349 ps      sleep_fall_ps of the bench
+==========================  ==========  ==========================================
+
+For the discharge, DISCHARGE_1's on-resistance times the rail's capacitance
+at vdd, over the fall from vdd to 0.1 vdd, gives 38.5 kohm x 0.988 pF x
+ln 10 = 87.6 ns. The device starts in saturation, where its current is
+below vdd over the on-resistance, while the capacitance falls to a third
+near 0.1 vdd. Summing C dV over the net current at each of the 40 steps
+takes both into account and gives 108.4 ns.
+
+For the wake, the on-resistance and the mean capacitance (0.959 pC over
+1.41 V, 0.682 pF) give 14.8 ohm x 0.682 pF x ln 9.8 = 23 ps, the time that
+an ideal switch would take. The headers turn on only as their gates fall, so
+tests/cases/study/wake_static.py integrates C dV/dt = I(gate, VPWR) with the
+headers' current table and a straight gate ramp of the bench's 20-80 fall
+(``python3 tests/cases/study/wake_static.py 1.6 1.52 349 0.9585 0.034``),
+starting from the bench's VPWR at the end of the window.
+
+=============  ==========  =====================  ==========
+Figure         Bench       Hand or static         Difference
+=============  ==========  =====================  ==========
+discharge_ns   108.2 ns    87.6 ns (R C ln 10)    -19 %
+discharge_ns   108.2 ns    108.4 ns (sum C dV/I)  +0.2 %
+wake_ns        0.155 ns    0.023 ns (R C ln 9.8)  ideal switch, a bound
+wake_ns        0.155 ns    0.129 ns (gate ramp)   -17 %
+=============  ==========  =====================  ==========
+
+The static sum catches a discharge read from the wrong edge or at the wrong
+level by far more than a factor of 2. The ramp model leaves out the
+coupling of the falling gates into VPWR and the rounding of the ramp's
+foot, and it reads 17% fast. A wake_ns of twice or
+half the bench's figure would still differ from it by a factor of 1.6 or
+more.

@@ -3,6 +3,7 @@ vpwr_static: VPWR charge and currents of the block's domain
 * vpwr_static.sp    inputs of the power cycle hand checks
 * ------------------------------------------------------------------
 * Run from the project's root after signoff extract, for example
+*   mkdir -p build/study
 *   ngspice -b tests/cases/study/vpwr_static.sp tests/cases/spec/ss_100C_1v60.inc
 *
 * The block's VPWR domain as power_cycle instances it (16 HEADER_8,
@@ -12,6 +13,7 @@ vpwr_static: VPWR charge and currents of the block's domain
 *   q_wake_pc       charge from 0.02 to 0.9 of vdd, headers off
 *   t_static_ns     sum of C dV over the net pull-down current, from
 *                   vdd to 0.1 vdd, with SLEEP at KVDD
+*   r_dis_ohm       a second DISCHARGE_1 alone, 50 mV over its current
 *   r_on_ohm        the 20 headers with SLEEP at 0 V, VPWR 50 mV low
 *   vt_v, beta      square-law fit of the headers' current into VPWR
 *                   at 0 V, with their gates at 0 V and at 0.6 V
@@ -80,6 +82,10 @@ XF6   clk p6 retn kvdd vdd 0 vpwr q6 ivsleep_retdff_1
 XF7   clk p7 retn kvdd vdd 0 vpwr q7 ivsleep_retdff_1
 XDIS   sleep kvdd vdd 0 vpwr ivsleep_discharge_1
 
+* ---- DISCHARGE_1 alone -------------------------------------------
+VALONE alone   0 0.05
+XALONE sleep kvdd vdd 0 alone ivsleep_discharge_1
+
 .control
 set num_threads=1
 let omega = 2*3.14159265*1e6
@@ -101,6 +107,7 @@ let c_low     = 0
 let i_full    = 0
 let i_part    = 0
 let r_on_ohm  = 0
+let r_dis_ohm = 0
 
 * ---- capacitance and the static fall time ------------------------
 * 40 steps from vdd to 0.1 vdd, C and current taken at each midpoint
@@ -126,6 +133,11 @@ end
 let t_static_ns = t_sum*1e9
 let c_vpwr_pf   = c_top*1e12
 print t_static_ns c_vpwr_pf c_mid c_low
+
+* ---- DISCHARGE_1 alone, 50 mV on its VPWR -------------------------
+op
+let r_dis_ohm = -0.05/i(valone)
+print r_dis_ohm
 
 * ---- wake charge, headers off ------------------------------------
 alter vsleep dc = kvdd_v

@@ -51,9 +51,12 @@ spec.yaml holds the design targets of the speed figures, each with the
 calculation or schematic run that set it. ivsleep/spec.py turns it into the
 [[spec]] rows of signoff/ivsleep.spec.toml.
 
-Views in lef/, lib/, verilog/, tech/ivsleep_16t.lef, cells/*/*.mag and
-block/ivsleep_block.v are generated. `make update` copies fresh ones over them, and signoff's
-rebuilt check compares them with a fresh build.
+Views in lef/, lib/, verilog/, tech/ivsleep_16t.lef, cells/*/*.mag,
+block/ivsleep_block.v and benches/power_cycle.sp are generated. `make update`
+copies fresh ones over them, and signoff's rebuilt check compares them with a
+fresh build. The power cycle bench is written by ivsleep/powercycle.py from
+the block's Verilog, so that it instances exactly the block's cells
+(doc/power_cycle.rst).
 
 ## 3. Characterisation
 
