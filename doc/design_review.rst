@@ -44,7 +44,7 @@ The following table lists the nine findings.
      - tests/cases/study/rail_float.sp (schematic level, section 2).
        benches/power_cycle.sp holds a fixed 1 us window with no stand-in
        resistor. DISCHARGE_1 pulls VPWR down, and rail_decay gave at most
-       0.021 of vdd (ss, kvdd_ratio 0.95) in ``signoff run``
+       0.024 of vdd (ss, kvdd_ratio 0.95) in ``signoff run``
        (doc/power_cycle.rst).
    * - R3
      - q_errors is 0 even for a balloon latch on VPWR, because stranded
@@ -54,9 +54,9 @@ The following table lists the nine findings.
        balloon-on-VPWR fault must fail.
      - RETDFF_1's balloon nodes b1 and b2 are labelled in the top cell.
        benches/power_cycle.sp reads them over the sleep window of all eight
-       bits, and balloon_level gave at least 0.989. The fault
+       bits, and balloon_level gave at least 0.990. The fault
        balloon_on_vpwr (tests/faults/balloon_on_vpwr.patch) drops it to
-       0.32 to 0.36 and fails the row, while q_errors stays 0. The control
+       0.32 to 0.37 and fails the row, while q_errors stays 0. The control
        register of the same bench, with RETN held high, lost no bit either
        (doc/power_cycle.rst).
    * - R4
@@ -162,7 +162,7 @@ rail_decay row.
        slave of the block and reads 0 errors at tt and ss.
      - ``retained_bits_forced``, met. The fault retdff_restore_disabled
        (tests/faults/retdff_restore_disabled.patch), whose restore driver
-       has no supply, fails it with 4 bits, the four that store 0.
+       has no supply, fails it with all 8 bits at tt and ss.
    * - S3
      - The locked rail_decay row passes only because of the 1 Mohm stand-in.
        A block has no such resistor, and its VPWR floats far above 0.1 of vdd.
@@ -173,7 +173,7 @@ rail_decay row.
        block. The plan now lists DISCHARGE_1 for it, and the block holds one.
      - The locked ``rail_decay`` row, judged in benches/power_cycle.sp on
        the block's own netlist with DISCHARGE_1 and no stand-in resistor,
-       gave at most 0.021 of vdd. The separate rail_decay_floating row is
+       gave at most 0.024 of vdd. The separate rail_decay_floating row is
        dropped, because rail_decay now judges the same rail.
        tests/cases/study/rail_float.sp holds the schematic runs.
    * - block_header_count

@@ -246,7 +246,7 @@ For the wake, the on-resistance and the mean capacitance (0.959 pC over
 an ideal switch would take. The headers turn on only as their gates fall, so
 tests/cases/study/wake_static.py integrates C dV/dt = I(gate, VPWR) with the
 headers' current table and a straight gate ramp of the bench's 20-80 fall
-(``python3 tests/cases/study/wake_static.py 1.6 1.52 349 0.9585 0.034``),
+(``python3 tests/cases/study/wake_static.py 1.6 1.52 349 0.9585 0.038``),
 starting from the bench's VPWR at the end of the window.
 
 =============  ==========  =====================  ==========
@@ -254,8 +254,8 @@ Figure         Bench       Hand or static         Difference
 =============  ==========  =====================  ==========
 discharge_ns   108.2 ns    87.6 ns (R C ln 10)    -19 %
 discharge_ns   108.2 ns    108.4 ns (sum C dV/I)  +0.2 %
-wake_ns        0.155 ns    0.023 ns (R C ln 9.8)  ideal switch, a bound
-wake_ns        0.155 ns    0.129 ns (gate ramp)   -17 %
+wake_ns        0.156 ns    0.023 ns (R C ln 9.8)  ideal switch, a bound
+wake_ns        0.156 ns    0.129 ns (gate ramp)   -17 %
 =============  ==========  =====================  ==========
 
 The static sum catches a discharge read from the wrong edge or at the wrong

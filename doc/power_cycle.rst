@@ -23,12 +23,18 @@ Load       4 ns        rising CLK loads the complement of 0xA5
 Store      14 ns       rising CLK loads 0xA5, so every bit switches
 Retain     20 ns       RETN falls, CLK stays low
 Sleep      25 ns       SLEEP rises and SLEEP_B falls for a window of 1 us
-Force      725 ns      s1 and s2 of every slave pulled to the opposite bit
-                       until 825 ns (0 V for a 1, 0.4 V for a 0)
+Force      725 ns      until 825 ns, s1 of every slave pulled to the full
+                       opposite level, and s2 to 0 V where it held 1 or
+                       0.4 V where it held 0
 Wake       1025 ns     SLEEP falls and SLEEP_B rises, RETN and CLK low
 Restore    1035 ns     RETN rises
 Read       1040 ns     Q of every bit is read
 =========  ==========  =====================================================
+
+s1 drives Q, so it takes the full opposite level. s2 keeps the levels that
+charge stranded on a dead rail leaves, so that vdd never reaches the
+balloon's write gate. With s1 forced only to 0.4 V, a slave that stored 1
+came back without any restore driver.
 
 The headers draw VDD through a probe source, and DISCHARGE_1 meets VPWR
 through another, so both currents of the wake are read. A control register
@@ -76,19 +82,19 @@ the run of this change.
 Figure                   tt          ss          Limit
 =======================  ==========  ==========  =========
 q_errors                 0           0           max 0
-balloon_level_ratio      0.9891      0.9912      min 0.9
-aobuf_level_ratio        0.9812      0.9721      min 0.9
-vpwr_sleep_ratio         0.0027      0.0213      max 0.1
+balloon_level_ratio      0.9922      0.9909      min 0.9
+aobuf_level_ratio        0.9810      0.9720      min 0.9
+vpwr_sleep_ratio         0.0037      0.0237      max 0.1
 vpwr_edge_ratio          0.9915      0.9920      min 0.85
 discharge_ns             52.9        108.2       max 160
-discharge_wake_ratio     0.0098      0.0088      max 0.1
-wake_ns                  0.114       0.156
-restore_ns               0.340       0.534
+discharge_wake_ratio     0.0097      0.0087      max 0.1
+wake_ns                  0.114       0.157
+restore_ns               0.403       0.618
 control_lost_bits        0           0
 =======================  ==========  ==========  =========
 
-The control register loses no bit either. With VPWR at 0.02 of vdd for the
-window, its slave nodes keep enough charge to come back to the old value, so
+The control register loses no bit either. With VPWR at 0.024 of vdd or less
+at the end of the window, its slave nodes keep enough charge to come back to the old value, so
 q_errors alone cannot tell a retention flip-flop from a plain one. The
 balloon levels and the forced slaves carry that judgement.
 
@@ -105,12 +111,11 @@ following table lists them with the figure that the row read.
 ==========================  ==================================================  ======================  ==============
 Fault                       Change in schematic and layout generator            Row that must fail      Caught at
 ==========================  ==================================================  ======================  ==============
-balloon_on_vpwr             RETDFF_1 balloon latch PMOS sources on VPWR         balloon_level           0.32 to 0.36
+balloon_on_vpwr             RETDFF_1 balloon latch PMOS sources on VPWR         balloon_level           0.32 to 0.37
 aobuf_on_vpwr               AOBUF_8 both stages on VPWR                         always_on_level         0.60 to 0.70
-retdff_restore_disabled     RETDFF_1 restore driver sources cut from the rails  retained_bits_forced    4 bits
+retdff_restore_disabled     RETDFF_1 restore driver sources cut from the rails  retained_bits_forced    8 bits
 ==========================  ==================================================  ======================  ==============
 
 The figures are the range over tt and ss at both kvdd_ratio values in the
-faults check of the same ``signoff run``. The restore fault loses the four
-bits that store 0. The four that store 1 come back without the restore
-driver too, so the forced run proves the restore path only for a stored 0.
+faults check of the same ``signoff run``. The restore fault loses all eight
+bits. With s1 forced only to 0.4 V, it lost just the four that store 0.

@@ -18,6 +18,7 @@ from ivsleep import celldesc
 STORED    = 0xA5
 SUPPLIES  = {"KVDD": "kvdd", "VDD": "vdd", "VGND": "0", "VPWR": "vpwr"}
 CONTROLS  = ("clk", "sleep", "sleep_b", "retn")
+HELD      = ("sleep", "sleep_b", "retn")
 DISCHARGE = "ivsleep_discharge_1"
 
 TEMPLATES = jinja2.Environment(
@@ -223,6 +224,9 @@ def deck(module, cells_dir, origin):
         raise PowerCycleError("the block has no header")
     if not discharges:
         raise PowerCycleError(f"the block has no {DISCHARGE}")
+    bits = [flop["bit"] for flop in flops]
+    if len(set(bits)) != len(bits):
+        raise PowerCycleError("two flip-flops drive one bit of port q")
     retention = {flop["cell"] for flop in flops}
     if len(retention) != 1:
         raise PowerCycleError(f"the flip-flops are of several cells: {sorted(retention)}")
@@ -306,8 +310,8 @@ def _always_on(module, instance, description):
     if len(inputs) != 1 or len(outputs) != 1 or outputs[0].function.text != inputs[0]:
         raise PowerCycleError(f"{instance.name}: an always-on driver must be a one-input buffer")
     port = instance.pins[inputs[0]]
-    if port[0] not in CONTROLS:
-        raise PowerCycleError(f"{instance.name}: its input {node(*port)} is no control port")
+    if port[0] not in HELD:
+        raise PowerCycleError(f"{instance.name}: its input {node(*port)} is none of {', '.join(HELD)}")
     return {"name": instance.name.lower(), "port": port[0], "net": node(*instance.pins[outputs[0].name])}
 
 

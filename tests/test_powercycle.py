@@ -68,7 +68,7 @@ def test_forced_nodes_oppose_the_stored_bit(tmp_path):
     text = deck(verilog(tmp_path))
     forced = {tuple(line.split()[:3]) for line in text.splitlines() if line.startswith("SF")}
     # 0xA5: bit 0 stores 1, bit 1 stores 0
-    assert ("SF0S1", "xbit0_ff.s1", "fhigh") in forced
+    assert ("SF0S1", "xbit0_ff.s1", "ffull") in forced
     assert ("SF0S2", "xbit0_ff.s2", "flow") in forced
     assert ("SF1S1", "xbit1_ff.s1", "flow") in forced
     assert ("SF1S2", "xbit1_ff.s2", "fhigh") in forced
@@ -153,6 +153,15 @@ def test_block_without_header_fails(tmp_path):
 
 def test_block_without_retn_port_fails(tmp_path):
     fails(verilog(tmp_path).replace("retn", "keep"), "no one-bit input port retn")
+
+
+def test_two_flops_on_one_bit_fail(tmp_path):
+    fails(verilog(tmp_path).replace(".Q(q[1])", ".Q(q[0])"), "two flip-flops drive one bit")
+
+
+def test_always_on_driver_of_the_clock_fails(tmp_path):
+    text = verilog(tmp_path).replace(".A(retn),", ".A(clk),")
+    fails(text, "none of sleep, sleep_b, retn")
 
 
 def test_cell_without_description_fails(tmp_path):
