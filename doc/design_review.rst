@@ -121,7 +121,11 @@ The following table lists the nine findings.
        added, the same run at 8a42899 took 18 min 51 s: views 16 s,
        extract 21 s, lib 678 s, block 49 s, pytest 47 s and signoff 309 s.
        The lib stage is at most 22.6 core-minutes on its two cores, within
-       the 25 planned.
+       the 25 planned. With the power cycle bench and its three faults, the
+       same run at 074b2a6 took 23 min 42 s: views 12 s, extract 20 s,
+       lib 522 s, block 22 s, pytest 76 s and signoff 762 s, of which spec
+       took 237 s and faults 524 s. Each power cycle run took 41 s to 64 s
+       of transient analysis (``make cycle-times``).
 
 2. Cases from the second review
 -------------------------------
