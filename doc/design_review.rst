@@ -219,6 +219,15 @@ following table.
        both balloon nodes hold the new bit after the next falling CLK (case
        S1), and Liberty will carry that hold. The extracted cell needs
        837 ps to 884 ps at ss, more than the 680 ps target (pending).
+       tests/cases/retention/retn_late_fall.sp runs the case on the changed
+       schematic. At ss a fall 0.30 ns after the edge leaves the old bit in
+       the balloon and in Q after the next falling CLK, in 1 of the 2 flops
+       at kvdd_ratio 0.95 and in both at 1.05. At tt the RETN hold of the
+       changed schematic is 282 ps, so 0.30 ns gives no error and 0.25 ns
+       gives 1. A fall at the hold that tests/cases/spec/retention.sp
+       prints (282 ps at tt, 408 ps at ss) gives none.
+       tests/test_review_cases.py checks both corners and keeps the 0.30 ns
+       case at tt as an expected failure.
    * - F2
      - With CLK high at wake, the RETQ latch is closed and comes up in either
        state. With 1 fF more on rqb it came up with RETQ = 1, and a stored 1
@@ -240,14 +249,34 @@ following table.
      - No circuit change. The plan's sequence forbids these orders. The
        datasheet and the Liberty retention attributes must state that
        SLEEP rises only after RETN is low and that RETN rises only once VPWR
-       is within 5% of vdd.
+       is within 5% of vdd. tests/cases/retention/out_of_order.sp gave the
+       same counts at tt and ss. RETN falling 500 ns after SLEEP lost a
+       stored 1 in the balloon and in Q, while 5 ns to 200 ns did not, on the
+       deck's 200 fF rail with 1 Mohm. RETN high in the middle of sleep lost
+       it for 10 ns or more, for 3 ns at kvdd_ratio 1.05 only, and not for
+       1 ns. With RETN rising while VPWR was held at 0, 0.2 or 0.38 of vdd
+       for 500 ns, b1 was pulled to the slave's level and b2 flipped, and Q
+       came back from the slave alone: with the slave's s1 forced as for S2
+       at 0 V, the 1 was lost. Held at 0.95 of vdd, nothing was lost. No
+       sequence lost a stored 0.
    * - F4
      - A short low glitch on RETN just after a rising CLK was not run; by the
        mechanism of F1 it recovers when it ends before the balloon would
        have taken the new bit.
      - low
-     - Not run here either. The RETN hold search covers a single falling
-       edge only.
+     - Run in tests/cases/retention/retn_glitch.sp, with starts of 0.1 ns to
+       0.5 ns after the edge and widths of 0.05 ns to 1 ns. A glitch of
+       0.1 ns or more that starts at 0.2 ns or less (tt) or 0.3 ns or less
+       (ss) leaves the old bit in Q and in the balloon after the next
+       falling CLK. The glitch clears RETQ through the devices of F2, the
+       latch, closed while CLK is high, keeps RETQ = 0 after RETN is back,
+       and the slave follows the balloon, which closed on the old bit. The
+       recovery expected above therefore does not happen. Glitches of
+       0.05 ns, and all that start at 0.3 ns (tt) or 0.4 ns (ss), gave no
+       error, and the next normal edge gave the right bit in every case. The
+       case falls under the RETN hold. tests/test_review_cases.py checks
+       the tt table at kvdd_ratio 0.95 and keeps the early recovery as an
+       expected failure.
 
 The runs of the review that passed covered the nominal sequence at tt and ss
 and at kvdd_ratio 0.95, 1.0 and 1.05, two CLK pulses with RETN low after wake,
@@ -262,4 +291,181 @@ from the master's output inverter, Q is driven from the slave's first node,
 the balloon is written from the slave's second node and restores into the
 first, and the clock, master and RETQ drivers were widened. The review's
 cases F2 and S2 are in tests/cases/retention/retention_cycle.sp and were run
-again on the changed schematic. F1, F3 and F4 were not run again on it.
+again on the changed schematic. F1, F3 and F4 were then run on it with a deck
+each in the same folder. All four decks take RETDFF_1 from
+tests/cases/spec/cells.inc and run at kvdd_ratio 0.95 and 1.05. They were run
+from the repository root with the following commands::
+
+   for c in tt_025C_1v80 ss_100C_1v60; do
+       ngspice -b tests/cases/retention/retention_cycle.sp tests/cases/spec/$c.inc
+       ngspice -b tests/cases/retention/out_of_order.sp tests/cases/spec/$c.inc
+       ngspice -b tests/cases/retention/retn_glitch.sp tests/cases/spec/$c.inc
+   done
+   ngspice -b -D hold_ps=282 tests/cases/retention/retn_late_fall.sp tests/cases/spec/tt_025C_1v80.inc
+   ngspice -b -D hold_ps=408 tests/cases/retention/retn_late_fall.sp tests/cases/spec/ss_100C_1v60.inc
+
+The hold_ps values are the retn_hold_ps that tests/cases/spec/retention.sp
+printed on the same schematic, 281.3 ps and 274.2 ps at tt and 407.8 ps and
+398.4 ps at ss, taken at the worse ratio and rounded up. The results are
+given in the following table as wrong or lost bits. Each deck has one flop for
+each bit value, and retention_cycle.sp has two for each case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 34 22 9 9 9 9
+
+   * - Case
+     - Run
+     - Figure
+     - tt 0.95
+     - tt 1.05
+     - ss 0.95
+     - ss 1.05
+   * - F2
+     - CLK high through wake and restore
+     - q_errors_clk_high
+     - 0
+     - 0
+     - 0
+     - 0
+   * - S2
+     - slave nodes forced late in sleep
+     - q_errors_woken, q_errors_rest
+     - 0
+     - 0
+     - 0
+     - 0
+   * - F1
+     - RETN falling 0.25 ns after the edge
+     - q_wrong_bits
+     - 1
+     - 1
+     - 2
+     - 2
+   * - F1
+     - RETN falling 0.30 ns after the edge
+     - q_wrong_bits
+     - 0
+     - 0
+     - 1
+     - 2
+   * - F1
+     - RETN falling at the RETN hold
+     - q_wrong_bits
+     - 0
+     - 0
+     - 0
+     - 0
+   * - F1
+     - latest of the deck's offsets with an error
+     - q_wrong_bits
+     - 250 ps
+     - 250 ps
+     - 400 ps
+     - 350 ps
+   * - F3
+     - sleep_first_5 to sleep_first_200
+     - q_lost_one
+     - 0
+     - 0
+     - 0
+     - 0
+   * - F3
+     - sleep_first_500
+     - q_lost_one
+     - 1
+     - 1
+     - 1
+     - 1
+   * - F3
+     - retn_pulse_1
+     - q_lost_one
+     - 0
+     - 0
+     - 0
+     - 0
+   * - F3
+     - retn_pulse_3
+     - q_lost_one
+     - 0
+     - 1
+     - 0
+     - 1
+   * - F3
+     - retn_pulse_10 to retn_pulse_60
+     - q_lost_one
+     - 1
+     - 1
+     - 1
+     - 1
+   * - F3
+     - early_restore_0, 0.2 and 0.38
+     - balloon_lost_one, q_lost_one
+     - 1, 0
+     - 1, 0
+     - 1, 0
+     - 1, 0
+   * - F3
+     - early_restore_0_forced
+     - balloon_lost_one, q_lost_one
+     - 1, 1
+     - 1, 1
+     - 1, 1
+     - 1, 1
+   * - F3
+     - early_restore_0.95
+     - balloon_lost_one, q_lost_one
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
+   * - F4
+     - glitch 0.05 ns wide, any start
+     - q_wrong_fall
+     - 0
+     - 0
+     - 0
+     - 0
+   * - F4
+     - start 0.1 ns, 0.1 ns to 1 ns wide
+     - q_wrong_fall
+     - 1 to 2
+     - 1 to 2
+     - 2
+     - 2
+   * - F4
+     - start 0.2 ns, 0.1 ns to 1 ns wide
+     - q_wrong_fall
+     - 1 to 2
+     - 1 to 2
+     - 1 to 2
+     - 1 to 2
+   * - F4
+     - start 0.3 ns, 0.1 ns to 1 ns wide
+     - q_wrong_fall
+     - 0
+     - 0
+     - 1 to 2
+     - 1 to 2
+   * - F4
+     - start 0.4 ns and 0.5 ns
+     - q_wrong_fall
+     - 0
+     - 0
+     - 0
+     - 0
+   * - F4
+     - every glitch, after the next normal edge
+     - q_wrong_next, balloon_wrong_next
+     - 0
+     - 0
+     - 0
+     - 0
+
+In every F1 and F4 run the balloon held the same wrong bit as Q. The review's
+passing run of RETN high glitches of up to 30 ns during sleep does not hold
+on the changed schematic, where 3 ns to 10 ns lose a stored 1 (F3). Each F3
+run lasts about 1.6 us of transient and the deck takes about 140 s for each
+corner, so it is not run by pytest. tests/test_review_cases.py runs
+retn_late_fall.sp at both corners in two processes, in about 15 s, and
+retn_glitch.sp at tt and kvdd_ratio 0.95, in about 20 s.
