@@ -179,7 +179,46 @@ hd dfxtp_1        5        20.02     686.0     100.9    16.1       14.7        1
 
 AOBUF_8 takes the area of buf_8 and is faster into 50 fF, with two thirds
 of its input capacitance. SSINV_8 pays twice the area of inv_8 and 39% more
-delay at tt for its sleep devices. RETDFF_1, on the 16-track row and with its
-balloon latch, RETQ latch and restore driver, takes almost seven times the
-area of dfxtp_1 and five times the energy of a clock edge that moves Q. It
-is slower than dfxtp_1 at tt and faster at ss.
+delay at tt for its sleep devices.
+
+The flip-flops are printed in a second table, at 0.15 ns on CLK and D and
+5 fF on Q. CLK to Q is the slower edge, D setup the larger of the rise and
+fall constraints of the setup_rising table, and leakage the Liberty's
+cell_leakage_power. The cycle energy is that of one clock cycle in which D
+toggles, so that Q moves once: the mean of Q's rise_power and fall_power
+related to CLK, plus CLK's fall_power for the falling clock edge, which
+never moves Q, plus the mean of D's rise_power and fall_power for one D
+edge. The flip-flop tables were read from lib/ at the commit that added
+them.
+
+The following table gives the flip-flops at tt_025C_1v80.
+
+================  =======  ========  ===========  ==========  ========  ==========
+Cell              Load fF  Area um2  CLK to Q ps  D setup ps  Cycle fJ  Leakage nW
+================  =======  ========  ===========  ==========  ========  ==========
+ivsleep_retdff_1  5        137.63    425.7        80.3        177.9     3.69
+hd dfxtp_1        5        20.02     351.6        131.9       43.9      0.00844
+================  =======  ========  ===========  ==========  ========  ==========
+
+The following table gives the flip-flops at ss_100C_1v60.
+
+================  =======  ========  ===========  ==========  ========  ==========
+Cell              Load fF  Area um2  CLK to Q ps  D setup ps  Cycle fJ  Leakage nW
+================  =======  ========  ===========  ==========  ========  ==========
+ivsleep_retdff_1  5        137.63    628.7        98.6        141.8     20.1
+hd dfxtp_1        5        20.02     686.0        280.6       34.8      14.7
+================  =======  ========  ===========  ==========  ========  ==========
+
+The sum takes Q's tables to hold the whole clock edge that moves Q, as the
+characteriser writes them (section 2). The kit's Liberty does not say so,
+and its Q fall_power at tt (12.5 fJ) lies below the rise_power of its CLK
+pin on an edge that moves nothing (17.5 fJ). If its Q tables hold only the
+energy beyond the clock pin's, a cycle of dfxtp_1 takes 17.5 fJ more at tt
+(61.4 fJ) and 13.7 fJ more at ss (48.5 fJ).
+
+RETDFF_1, on the 16-track row and with its balloon latch, RETQ latch and
+restore driver, takes almost seven times the area of dfxtp_1, five times the
+energy of a clock edge that moves Q, and four times the energy of a cycle
+(three times if the kit's Q tables leave out the clock pin's share). It is
+slower than dfxtp_1 at tt and faster at ss, and its D setup is 61% of
+dfxtp_1's at tt and 35% at ss.

@@ -1,10 +1,11 @@
 # ------------------------------------------------------------------
 # kitcompare.py    library cells beside their nearest kit cells
 # ------------------------------------------------------------------
-"""Prints area, delay, slew, energy and leakage of each cell beside a sky130_fd_sc_hd cell."""
+"""Prints each cell's figures beside those of its nearest sky130_fd_sc_hd cell."""
 
 import argparse
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -23,24 +24,102 @@ PAIRS = [
     ("ivsleep_retdff_1", None,              "sky130_fd_sc_hd__dfxtp_1", "CLK", "Q", 0.005),
 ]
 
+# ours, kit cell, clock, data, output, load in pF
+FLOPS = [
+    ("ivsleep_retdff_1", "sky130_fd_sc_hd__dfxtp_1", "CLK", "D", "Q", 0.005),
+]
+
+# Figures are read as ns, pF, pJ and nW, so other units are refused.
+UNITS = {"time_unit":            (1.0, "ns"),
+         "voltage_unit":         (1.0, "v"),
+         "capacitive_load_unit": (1.0, "pf"),
+         "leakage_power_unit":   (1.0, "nw")}
+
 
 class CompareError(ValueError):
     pass
 
 
-def lookup(group, slew, load):
-    """Bilinear reading of a 2-D table at (slew, load)."""
-    index_1 = numbers(group.complex("index_1")[0])
-    index_2 = numbers(group.complex("index_2")[0])
-    values = numpy.array([numbers(row) for row in group.complex("values")])
-    if not (index_1[0] <= slew <= index_1[-1] and index_2[0] <= load <= index_2[-1]):
-        raise CompareError(f"{group.kind}: ({slew}, {load}) lies outside the table")
-    across = [numpy.interp(load, index_2, row) for row in values]
-    return float(numpy.interp(slew, index_1, across))
+# ---- tables and attributes ---------------------------------------
 
+def lookup(group, slew, load=None):
+    """Reading of a table at SLEW, bilinear at (SLEW, LOAD) where it has two indexes."""
+    point = [slew] if load is None else [slew, load]
+    axes = [axis(group, key) for key in ("index_1", "index_2")[:len(point)]]
+    if load is None and group.complex("index_2") is not None:
+        raise CompareError(f"{group.kind}: a 2-D table read at one point")
+    rows = [numbers(row) for row in group.complex("values") or ()]
+    if load is None:
+        full = len(rows) == 1 and len(rows[0]) == len(axes[0])
+    else:
+        full = len(rows) == len(axes[0]) and all(len(row) == len(axes[1]) for row in rows)
+    if not full:
+        raise CompareError(f"{group.kind}: its values do not fill its index")
+    values = numpy.array(rows[0] if load is None else rows)
+    for where, found in zip(point, axes):
+        if not found[0] <= where <= found[-1]:
+            raise CompareError(f"{group.kind}: {tuple(point)} lies outside the table")
+    if load is None:
+        return float(numpy.interp(slew, axes[0], values))
+    across = [numpy.interp(load, axes[1], row) for row in values]
+    return float(numpy.interp(slew, axes[0], across))
+
+
+def axis(group, key):
+    found = group.complex(key)
+    if not found:
+        raise CompareError(f"{group.kind}: no {key}")
+    points = numbers(found[0])
+    if len(points) < 2 or any(b <= a for a, b in zip(points, points[1:])):
+        raise CompareError(f"{group.kind}: {key} does not rise")
+    return points
+
+
+def number(group, key):
+    value = group.get(key)
+    if value is None:
+        raise CompareError(f"{group.name}: no {key}")
+    try:
+        return float(value)
+    except ValueError:
+        raise CompareError(f"{group.name}: {key} {value!r} is not a number") from None
+
+
+def check_units(library):
+    for key, (scale, unit) in UNITS.items():
+        found = library.complex(key) or (library.get(key) or "",)
+        text = ",".join(found)
+        match = re.fullmatch(r"\s*([0-9.eE+-]+)\s*,?\s*([A-Za-z]+)\s*", text)
+        if not match or float(match.group(1)) != scale or match.group(2).lower() != unit:
+            raise CompareError(f"{library.name}: {key} is {text or 'missing'}, not {scale:g}{unit}")
+
+
+def only(groups, what):
+    """The one group of GROUPS; none or several is an error."""
+    if len(groups) != 1:
+        raise CompareError(f"{what}: {'no' if not groups else len(groups)} groups")
+    return groups[0]
+
+
+def part(group, kind):
+    found = group.find(kind)
+    if found is None:
+        related = group.get("related_pin")
+        raise CompareError(f"{group.kind}{' of ' + related if related else ''}: no {kind}")
+    return found
+
+
+def pin_of(cell, name):
+    pin = cell.find("pin", name)
+    if pin is None:
+        raise CompareError(f"{cell.name}: no pin {name}")
+    return pin
+
+
+# ---- combinational cells -----------------------------------------
 
 def arc(cell, related, output, condition):
-    pin = cell.find("pin", output)
+    pin = pin_of(cell, output)
     timing = [t for t in pin.all("timing") if t.get("related_pin") == related
               and (condition is None or t.get("when") == condition)]
     power = [p for p in pin.all("internal_power") if p.get("related_pin") == related
@@ -52,42 +131,99 @@ def arc(cell, related, output, condition):
 
 def figures(cell, related, output, condition, load):
     timing, power = arc(cell, related, output, condition)
-    read = {kind: lookup(timing.find(kind), SLEW, load) * 1e3
+    read = {kind: lookup(part(timing, kind), SLEW, load) * 1e3
             for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
-    energy = sum(lookup(power.find(kind), SLEW, load) for kind in ("rise_power", "fall_power")) * 1e3
-    return {"area": float(cell.get("area")),
+    energy = sum(lookup(part(power, kind), SLEW, load) for kind in ("rise_power", "fall_power")) * 1e3
+    return {"area": number(cell, "area"),
             "delay": max(read["cell_rise"], read["cell_fall"]),
             "slew": max(read["rise_transition"], read["fall_transition"]),
             "energy": energy / 2,
-            "leakage": float(cell.get("cell_leakage_power")),
-            "input": float(cell.find("pin", related).get("capacitance")) * 1e3}
+            "leakage": number(cell, "cell_leakage_power"),
+            "input": number(pin_of(cell, related), "capacitance") * 1e3}
+
+
+# ---- flip-flops --------------------------------------------------
+
+def flop_figures(cell, clock, data, output, load):
+    """Area, clock to output, setup, energy of a cycle with the data toggling, and leakage.
+
+    The cycle's energy is the mean of the output's rising and falling
+    clock-edge energy, the clock's falling edge, which never moves the
+    output, and one data edge, the mean of its rise and fall.
+    """
+    out = pin_of(cell, output)
+    edge = only([t for t in out.all("timing") if t.get("related_pin") == clock
+                 and t.get("timing_type") == "rising_edge"], f"{cell.name}: {clock} to {output} timing")
+    delay = max(lookup(part(edge, kind), SLEW, load) for kind in ("cell_rise", "cell_fall"))
+
+    # both slews are SLEW, so the order of the two indexes does not matter
+    constraint = only([t for t in pin_of(cell, data).all("timing") if t.get("related_pin") == clock
+                       and t.get("timing_type") == "setup_rising"], f"{cell.name}: {data} setup_rising")
+    setup = max(lookup(part(constraint, kind), SLEW, SLEW) for kind in ("rise_constraint", "fall_constraint"))
+
+    moving = only([p for p in out.all("internal_power") if p.get("related_pin") == clock],
+                  f"{cell.name}: {output} internal_power of {clock}")
+    quiet = only(pin_of(cell, clock).all("internal_power"), f"{cell.name}: {clock} internal_power")
+    toggle = only(pin_of(cell, data).all("internal_power"), f"{cell.name}: {data} internal_power")
+    energy = (sum(lookup(part(moving, kind), SLEW, load) for kind in ("rise_power", "fall_power")) / 2
+              + lookup(part(quiet, "fall_power"), SLEW)
+              + sum(lookup(part(toggle, kind), SLEW) for kind in ("rise_power", "fall_power")) / 2)
+
+    return {"area": number(cell, "area"),
+            "delay": delay * 1e3,
+            "setup": setup * 1e3,
+            "energy": energy * 1e3,
+            "leakage": number(cell, "cell_leakage_power")}
+
+
+# ---- both libraries ----------------------------------------------
+
+def cells(ours, kit, name, kit_name):
+    mine = ours.find("cell", name)
+    theirs = kit.find("cell", kit_name)
+    if mine is None or theirs is None:
+        raise CompareError(f"{name if mine is None else kit_name} is not in its Liberty")
+    return mine, theirs
 
 
 def table(corner, ours_path, kit_path):
+    """Rows of the combinational cells and rows of the flip-flops."""
     ours = libparse.read(ours_path)
     kit = libparse.read(kit_path)
-    rows = []
+    check_units(ours)
+    check_units(kit)
+    rows, flops = [], []
     for name, condition, kit_name, related, output, load in PAIRS:
-        mine = ours.find("cell", name)
-        theirs = kit.find("cell", kit_name)
-        if mine is None or theirs is None:
-            raise CompareError(f"{name if mine is None else kit_name} is not in its Liberty")
+        mine, theirs = cells(ours, kit, name, kit_name)
         rows.append((name, kit_name, load, figures(mine, related, output, condition, load),
                      figures(theirs, related, output, None, load)))
-    return rows
+    for name, kit_name, clock, data, output, load in FLOPS:
+        mine, theirs = cells(ours, kit, name, kit_name)
+        flops.append((name, kit_name, load, flop_figures(mine, clock, data, output, load),
+                      flop_figures(theirs, clock, data, output, load)))
+    return rows, flops
 
 
-def render(corner, rows):
-    head = ["Cell", "Load fF", "Area um2", "Delay ps", "Slew ps", "Energy fJ", "Leakage nW", "Input fF"]
+# ---- text --------------------------------------------------------
+
+COMBINATIONAL = [("Area um2", "area", ".2f"), ("Delay ps", "delay", ".1f"), ("Slew ps", "slew", ".1f"),
+                 ("Energy fJ", "energy", ".1f"), ("Leakage nW", "leakage", ".3g"),
+                 ("Input fF", "input", ".2f")]
+SEQUENTIAL    = [("Area um2", "area", ".2f"), ("CLK to Q ps", "delay", ".1f"),
+                 ("D setup ps", "setup", ".1f"), ("Cycle fJ", "energy", ".1f"),
+                 ("Leakage nW", "leakage", ".3g")]
+
+
+def render(rows, columns=COMBINATIONAL):
+    head = ["Cell", "Load fF"] + [title for title, _, _ in columns]
     lines = []
     for name, kit_name, load, mine, theirs in rows:
         for label, entry in ((name, mine), (kit_name.replace("sky130_fd_sc_hd__", "hd "), theirs)):
-            lines.append([label, f"{load * 1e3:g}", f"{entry['area']:.2f}", f"{entry['delay']:.1f}",
-                          f"{entry['slew']:.1f}", f"{entry['energy']:.1f}", f"{entry['leakage']:.3g}",
-                          f"{entry['input']:.2f}"])
+            lines.append([label, f"{load * 1e3:g}"]
+                         + [format(entry[key], form) for _, key, form in columns])
     widths = [max(len(row[i]) for row in lines + [head]) for i in range(len(head))]
     rule = "  ".join("=" * width for width in widths)
-    text = [rule, "  ".join(h.ljust(w) for h, w in zip(head, widths)), rule]
+    text = [rule, "  ".join(h.ljust(w) for h, w in zip(head, widths)).rstrip(), rule]
     text += ["  ".join(cell.ljust(w) for cell, w in zip(row, widths)).rstrip() for row in lines]
     return "\n".join(text + [rule])
 
@@ -101,12 +237,14 @@ def main(argv=None):
     try:
         if not root:
             raise CompareError("PDK_ROOT is not set")
-        rows = table(args.corner, args.lib.format(corner=args.corner),
-                     Path(root) / KIT.format(corner=args.corner))
+        rows, flops = table(args.corner, args.lib.format(corner=args.corner),
+                            Path(root) / KIT.format(corner=args.corner))
     except (CompareError, libparse.LibertyError) as error:
         print(f"kitcompare: {error}", file=sys.stderr)
         return 1
-    print(render(args.corner, rows))
+    print(render(rows))
+    print()
+    print(render(flops, SEQUENTIAL))
     return 0
 
 
