@@ -207,6 +207,36 @@ two differ, so a swap of rise and fall fails. It checks RETDFF_1's
 ``$setup`` of rising D against row 2, column 2 of its rise_constraint in the
 same way.
 
+The cycle energy of the flip-flop table (doc/characterisation.rst, section
+6) is a sum of Liberty entries that signoff never simulates as one figure.
+tests/cases/char/retdff_energy.sp clocks the extracted RETDFF_1 for six
+cycles of 8 ns with D toggling every cycle, 0.15 ns slews on CLK and D, RETN
+high and 5 fF on Q, and integrates the current of VPWR, KVDD and VDD over
+the last four. As in the characteriser, it takes off the static power of
+the operating point and C V\ :sup:`2` of the load on each rising Q. It was
+run from the project's root as ``ngspice -b tests/cases/char/retdff_energy.sp
+tests/cases/spec/tt_025C_1v80.inc``, and with ss_100C_1v60.inc in its place.
+The following table sets it beside ``python -m ivsleep.kitcompare``, per
+cycle.
+
+==========================  ==============  ==============
+Figure                      tt_025C_1v80    ss_100C_1v60
+==========================  ==============  ==============
+VPWR                        179.39 fJ       143.45 fJ
+KVDD                        5.94 fJ         4.72 fJ
+VDD                         0.06 fJ         0.02 fJ
+Static power                less 0.02 fJ    less 0.09 fJ
+Load, half C V\ :sup:`2`    less 8.10 fJ    less 6.40 fJ
+Clocked run                 177.27 fJ       141.70 fJ
+kitcompare                  177.87 fJ       141.85 fJ
+Difference                  -0.34 %         -0.11 %
+==========================  ==============  ==============
+
+The run also checks that Q takes D in each of the four cycles. The test in
+tests/test_liberty_views.py runs the deck at tt on every ``make check`` and
+allows 10%, so a factor of 2 fails, and so does a sum that leaves out the D
+edge (16% at tt) or the falling clock edge (28%).
+
 7. Power cycle against the rail's own figures
 ---------------------------------------------
 

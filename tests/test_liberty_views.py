@@ -1,18 +1,21 @@
 # ------------------------------------------------------------------
 # test_liberty_views.py    committed Liberty and Verilog against second runs
 # ------------------------------------------------------------------
-"""Max capacitance, the setup definition and the Verilog delays, each checked once."""
+"""Max capacitance, the setup definition, the cycle energy and the Verilog delays, each checked once."""
 
 import re
+import subprocess
 from pathlib import Path
 
 import pytest
 
-from ivsleep import celldesc, characterise, libparse, spice
+from ivsleep import celldesc, characterise, kitcompare, libparse, spice
 from ivsleep.libparse import numbers
 
 LIB = {corner: Path(f"lib/ivsleep__{corner}.lib") for corner in ("tt_025C_1v80", "ss_100C_1v60")}
 EXTRACTED = Path("build/extracted/ivsleep_retdff_1.spice")
+ENERGY_DECK = Path("tests/cases/char/retdff_energy.sp")
+TYPICAL = Path("tests/cases/spec/tt_025C_1v80.inc")
 
 
 def cell_group(corner, name):
@@ -97,3 +100,23 @@ def test_setup_entry_is_the_pushout_boundary(tmp_path):
     early = characterise.judge(bench, waves[2], plans[2][1], case, far[1])
     assert at[0], f"fails at the table's setup {setup * 1e12:.1f} ps"
     assert not early[0], f"still passes 3 ps before the table's setup {setup * 1e12:.1f} ps"
+
+
+# ---- cycle energy against a second simulation -------------------------------------
+# The deck clocks the extracted flop with D toggling and takes the same parts
+# off as the characteriser. 10% catches a factor of 2, and a sum that leaves
+# out the D edge (16% at tt) or the falling clock edge (28%).
+def test_cycle_energy_matches_a_clocked_run(tmp_path):
+    assert EXTRACTED.exists(), "run signoff extract first (make extract)"
+    deck = ENERGY_DECK.read_text().replace("build/extracted/", f"{EXTRACTED.parent.resolve()}/")
+    (tmp_path / ENERGY_DECK.name).write_text(deck)
+    result = subprocess.run(["ngspice", "-b", ENERGY_DECK.name, str(TYPICAL.resolve())], cwd=tmp_path,
+                            capture_output=True, text=True, timeout=300)
+    found = dict(re.findall(r"(?m)^(toggles|e_cycle_fj) = (\S+)$", result.stdout))
+    assert result.returncode == 0 and len(found) == 2, result.stdout[-3000:] + result.stderr[-3000:]
+    assert float(found["toggles"]) == 4, "Q did not take D in every measured cycle"
+
+    name, _, clock, data, output, load = kitcompare.FLOPS[0]
+    assert name == "ivsleep_retdff_1" and load == pytest.approx(5e-3)
+    liberty = kitcompare.flop_figures(cell_group("tt_025C_1v80", name), clock, data, output, load)
+    assert float(found["e_cycle_fj"]) == pytest.approx(liberty["energy"], rel=0.10)
