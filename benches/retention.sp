@@ -259,9 +259,11 @@ foreach number $jobs
 end
 
 * ---- restore -----------------------------------------------------
-* 5 ns largest step. At 100 ns the balloon's stack nodes rang to
-* -1 V in the sleep window at ss in a trial run and the balloon
-* flipped, while 20 ns and 5 ns gave the same clean result.
+* 0.25 ns largest step, because restore_ns moves with the step. On
+* the schematic at ss, 5 ns and 1 ns gave 1.242 ns, 0.25 ns gave
+* 1.218 ns, and reltol 1e-4 gave 1.199 ns at 5 ns and 1.197 ns at
+* 0.25 ns. At 100 ns the balloon's stack nodes rang to -1 V in the
+* sleep window at ss and the balloon flipped.
 alter rtie = 1e12
 alter vclk pwl = [ 0 0 $&t_preset 0 $&t_preset_end $&vdd_v $&t_open $&vdd_v $&t_open_end 0 ]
 alter vretn pwl = [ 0 $&kv $&t_store $&kv $&t_store_end 0 ]
@@ -270,7 +272,7 @@ foreach stored 0 1
   let bit_now = $stored
   let v_old   = bit_now*vdd_v
   alter vd pwl = [ 0 $&v_old 1n $&v_old ]
-  tran 10p $&t_restore_stop 0 5n
+  tran 10p $&t_restore_stop 0 0.25n
   meas tran vpwr_at_wake find v(vpwr) at=$&t_wake
   let q_good = bit_now*v(q) + (1 - bit_now)*(vdd_v - v(q))
   let q_wake = q_good - (time lt t_wake_half)*2*vdd_v + (time ge t_restore_force)*2*vdd_v

@@ -104,6 +104,41 @@ the speed changes, a CLK to Q deck at tt, which is not committed, gave
 out, 786 ps with its junction areas taken out instead, and 413 ps on that
 schematic.
 
+The restore runs of both decks take a largest step of 0.25 ns. The table
+above was taken at 5 ns. At 0.25 ns the schematic deck gives 1.218 ns at ss,
+and ``signoff sim signoff/ivsleep.toml retention --at kvdd_ratio=0.95,1.05``
+on the extracted cell gives 1.266 ns where it gave 1.323 ns at 5 ns; its
+other figures are the same at either step.
+
+The step was chosen on the schematic deck, run as above on copies whose
+restore run had its largest step changed, two decks at a time with other
+runs sharing the machine. Copies cut to the restore runs and the two
+reference runs gave the same restore_ns as the whole deck at 5 ns and
+0.25 ns, and gave the rows without times. The following table gives
+restore_ns, the worse of kvdd_ratio 0.95 and 1.05.
+
+=======================  ========  ========  ===========  ===========
+Largest step             tt        ss        Time at tt   Time at ss
+=======================  ========  ========  ===========  ===========
+5 ns                     0.964 ns  1.242 ns  32.4 s       30.2 s
+1 ns                     0.964 ns  1.242 ns
+0.5 ns                   0.964 ns  1.243 ns
+0.25 ns                  0.946 ns  1.218 ns  49.1 s       40.0 s
+0.1 ns                   0.937 ns  1.192 ns  66.4 s       69.1 s
+0.05 ns                  0.934 ns  1.196 ns
+5 ns, reltol 1e-4        0.934 ns  1.199 ns
+0.25 ns, reltol 1e-4     0.935 ns  1.197 ns
+=======================  ========  ========  ===========  ===========
+
+From 5 ns to 0.25 ns restore_ns falls by 1.9% at both corners, more than 1%,
+so both decks were changed. At the deck's reltol of 1e-3 it still moves by
+about 2% below 0.25 ns, while at reltol 1e-4 it agrees within 0.2% at 5 ns
+and at 0.25 ns, so the spread follows the error tolerance more than the
+largest step. The 5 ns and 0.25 ns runs read up to 4% and 2% slower than
+the reltol 1e-4 figure, on the safe side of the 1.5 ns limit. One run of
+the extracted bench at ss and kvdd_ratio 1.05 took 19.3 s at 5 ns and
+29.2 s at 0.25 ns.
+
 5. Block figures against hand counts
 ------------------------------------
 
