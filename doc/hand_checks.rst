@@ -104,6 +104,41 @@ the speed changes, a CLK to Q deck at tt, which is not committed, gave
 out, 786 ps with its junction areas taken out instead, and 413 ps on that
 schematic.
 
+The restore runs of both decks take a largest step of 0.25 ns. The table
+above was taken at 5 ns. At 0.25 ns the schematic deck gives 1.218 ns at ss,
+and ``signoff sim signoff/ivsleep.toml retention --at kvdd_ratio=0.95,1.05``
+on the extracted cell gives 1.266 ns where it gave 1.323 ns at 5 ns; its
+other figures are the same at either step.
+
+The step was chosen on the schematic deck, run as above on copies whose
+restore run had its largest step changed, two decks at a time with other
+runs sharing the machine. Copies cut to the restore runs and the two
+reference runs gave the same restore_ns as the whole deck at 5 ns and
+0.25 ns, and gave the rows without times. The following table gives
+restore_ns, the worse of kvdd_ratio 0.95 and 1.05.
+
+=======================  ========  ========  ===========  ===========
+Largest step             tt        ss        Time at tt   Time at ss
+=======================  ========  ========  ===========  ===========
+5 ns                     0.964 ns  1.242 ns  32.4 s       30.2 s
+1 ns                     0.964 ns  1.242 ns
+0.5 ns                   0.964 ns  1.243 ns
+0.25 ns                  0.946 ns  1.218 ns  49.1 s       40.0 s
+0.1 ns                   0.937 ns  1.192 ns  66.4 s       69.1 s
+0.05 ns                  0.934 ns  1.196 ns
+5 ns, reltol 1e-4        0.934 ns  1.199 ns
+0.25 ns, reltol 1e-4     0.935 ns  1.197 ns
+=======================  ========  ========  ===========  ===========
+
+From 5 ns to 0.25 ns restore_ns falls by 1.9% at both corners, more than 1%,
+so both decks were changed. At the deck's reltol of 1e-3 it still moves by
+about 2% below 0.25 ns, while at reltol 1e-4 it agrees within 0.2% at 5 ns
+and at 0.25 ns, so the spread follows the error tolerance more than the
+largest step. The 5 ns and 0.25 ns runs read up to 4% and 2% slower than
+the reltol 1e-4 figure, on the safe side of the 1.5 ns limit. One run of
+the extracted bench at ss and kvdd_ratio 1.05 took 19.3 s at 5 ns and
+29.2 s at 0.25 ns.
+
 5. Block figures against hand counts
 ------------------------------------
 
@@ -206,6 +241,36 @@ with those entries, rise with rise and fall with fall, and checks that the
 two differ, so a swap of rise and fall fails. It checks RETDFF_1's
 ``$setup`` of rising D against row 2, column 2 of its rise_constraint in the
 same way.
+
+The cycle energy of the flip-flop table (doc/characterisation.rst, section
+6) is a sum of Liberty entries that signoff never simulates as one figure.
+tests/cases/char/retdff_energy.sp clocks the extracted RETDFF_1 for six
+cycles of 8 ns with D toggling every cycle, 0.15 ns slews on CLK and D, RETN
+high and 5 fF on Q, and integrates the current of VPWR, KVDD and VDD over
+the last four. As in the characteriser, it takes off the static power of
+the operating point and C V\ :sup:`2` of the load on each rising Q. It was
+run from the project's root as ``ngspice -b tests/cases/char/retdff_energy.sp
+tests/cases/spec/tt_025C_1v80.inc``, and with ss_100C_1v60.inc in its place.
+The following table sets it beside ``python -m ivsleep.kitcompare``, per
+cycle.
+
+==========================  ==============  ==============
+Figure                      tt_025C_1v80    ss_100C_1v60
+==========================  ==============  ==============
+VPWR                        179.39 fJ       143.45 fJ
+KVDD                        5.94 fJ         4.72 fJ
+VDD                         0.06 fJ         0.02 fJ
+Static power                less 0.02 fJ    less 0.09 fJ
+Load, half C V\ :sup:`2`    less 8.10 fJ    less 6.40 fJ
+Clocked run                 177.27 fJ       141.70 fJ
+kitcompare                  177.87 fJ       141.85 fJ
+Difference                  -0.34 %         -0.11 %
+==========================  ==============  ==============
+
+The run also checks that Q takes D in each of the four cycles. The test in
+tests/test_liberty_views.py runs the deck at tt on every ``make check`` and
+allows 10%, so a factor of 2 fails, and so does a sum that leaves out the D
+edge (16% at tt) or the falling clock edge (28%).
 
 7. Power cycle against the rail's own figures
 ---------------------------------------------
