@@ -469,3 +469,52 @@ run lasts about 1.6 us of transient and the deck takes about 140 s for each
 corner, so it is not run by pytest. tests/test_review_cases.py runs
 retn_late_fall.sp at both corners in two processes, in about 15 s, and
 retn_glitch.sp at tt and kvdd_ratio 0.95, in about 20 s.
+
+4. RETDFF_1 on two strips a side
+--------------------------------
+
+The plan's section 4.4 asks for RETDFF_1 on two P strips and two N strips in
+the 16-track height, in about 28 sites. A generator for that floor plan was
+written and run (branch retdff-redraw, not merged), and the rules it met are
+given here, because they bound the width more tightly than the plan assumed.
+
+The kit's Magic rules that decide the vertical budget are given in the
+following table. They were read from sky130A.tech.
+
+==============================================  ========  ============
+Rule                                            Distance  Source
+==============================================  ========  ============
+Poly contact to P diffusion                     0.235 um  licon.9 with psdm.5a
+Poly contact to N diffusion                     0.19 um   licon.14
+Poly contact to poly of another gate            0.21 um   poly.2
+li1 past a contact, on two opposite edges       0.08 um   li.5
+Diffusion to diffusion                          0.27 um   difftap.3
+==============================================  ========  ============
+
+A gate contact between two P strips therefore needs a gap of 0.64 um
+(0.17 um of contact and 0.235 um a side), one between the inner P and inner N
+strips 0.595 um, and one between two N strips 0.55 um. P diffusion must lie
+between 2.90 um (the N-well edge and its 0.18 um enclosure) and 4.90 um, and N
+diffusion between 0.56 um and 2.38 um. With the inner strips at the 0.42 um
+that the schematic's small devices use, the outer P strip can be at most
+0.94 um wide and the outer N strip 0.64 um. The five 1.0 um PMOS of the
+schematic (the clock, D and master inverters and the Q driver) do not fit
+without a resize, and no band is left for the contact of a second gate net in
+the same column.
+
+Each column of the floor plan thus carries one gate net on the P side and
+one on the N side. Of the 12 inner PMOS, six share a gate net with an outer
+PMOS that they can sit under (the master's feedback, the keepers' clock
+devices and RETN); of the 13 inner NMOS, seven. The rest need columns of
+their own, so the cell has at least 21 gate columns, and a gate column costs
+0.46 um where both neighbours carry contacts. The generator's first table,
+which still put three gate nets in some columns and so broke the rules above,
+placed its last column 13.33 um from the left edge, 30 sites. With those
+columns split, the same table comes to about 24 columns and 31 to 33 sites,
+an estimate that was not drawn. Routing is the other limit. ckp, ckn, rq, rqb and RETN
+each reach from one end of the cell to the other, because the slave's keeper,
+the RETQ latch, the restore driver and the balloon each use a clock or RETQ
+net, and a route search over the table's rows left conflicts in the columns
+around the slave's input and the restore driver. The drawn cell did not pass
+DRC or LVS when the work stopped, and the committed RETDFF_1 is still the
+55-site layout. The three RETDFF_1 timing rows stay in signoff/pending.
