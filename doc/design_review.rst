@@ -506,15 +506,27 @@ Each column of the floor plan thus carries one gate net on the P side and
 one on the N side. Of the 12 inner PMOS, six share a gate net with an outer
 PMOS that they can sit under (the master's feedback, the keepers' clock
 devices and RETN); of the 13 inner NMOS, seven. The rest need columns of
-their own, so the cell has at least 21 gate columns, and a gate column costs
-0.46 um where both neighbours carry contacts. The generator's first table,
-which still put three gate nets in some columns and so broke the rules above,
-placed its last column 13.33 um from the left edge, 30 sites. With those
-columns split, the same table comes to about 24 columns and 31 to 33 sites,
-an estimate that was not drawn. Routing is the other limit. ckp, ckn, rq, rqb and RETN
-each reach from one end of the cell to the other, because the slave's keeper,
-the RETQ latch, the restore driver and the balloon each use a clock or RETQ
-net, and a route search over the table's rows left conflicts in the columns
-around the slave's input and the restore driver. The drawn cell did not pass
-DRC or LVS when the work stopped, and the committed RETDFF_1 is still the
-55-site layout. The three RETDFF_1 timing rows stay in signoff/pending.
+their own, so the cell has at least 21 gate columns.
+
+The generator places its columns from the rules as well. Two columns sit
+0.23 um apart unless a node's li1 crosses a band in which the neighbouring
+gate has its contact (0.345 um, for every output that joins a P and an N
+strip and for every supply that reaches a rail through the other strip), a
+poly passes a strip in which the neighbouring node has a contact (0.275 um),
+or one strip's diffusion stops and starts again (0.52 um). A table that keeps
+the schematic's circuit, with the 1.0 um PMOS at 0.94 um and the 0.65 um
+NMOS at 0.64 um, needs 26 gate columns. The generator placed its last column
+17.90 um from the left edge, which is 40 sites, with 24 of its 58 steps at
+0.345 um and four at 0.52 um. Were every step 0.23 um, the same columns would
+still need 33 sites. An earlier table that put gates of three nets in one
+column, which the rules above do not allow, came to 30 sites. Routing is a
+further limit. ckp, ckn, rq, rqb and RETN each reach from one end of the
+cell to the other, because the slave's keeper, the RETQ latch, the restore
+driver and the balloon each use a clock or RETQ net, and a route search over
+the 30-site table's rows left conflicts in the columns around the slave's
+input and the restore driver.
+
+None of these tables was drawn clean in DRC and LVS, and the committed
+RETDFF_1 is still the 55-site layout. The generator and the tables are kept
+on the branch retdff-redraw. The three RETDFF_1 timing rows stay in
+signoff/pending, and so does the floor plan itself.
