@@ -21,6 +21,8 @@ if {![info exists ::env(FLOW_HOME)]} { fail "FLOW_HOME is not set (the OpenROAD 
 set platform $::env(FLOW_HOME)/platforms/sky130hd
 if {![file exists build/template/ivsleep_16t.tcl]} { fail "missing build/template/ivsleep_16t.tcl" }
 source build/template/ivsleep_16t.tcl
+source platform/settings.tcl
+source platform/check_supplies.tcl
 file mkdir $out
 
 # ---- settings ----------------------------------------------------
@@ -28,11 +30,7 @@ set rows          8
 set utilisation   0.55
 set margin_x      5.52
 set margin_y      5.44
-set segment_sites 59
-set strap_width   1.20
-set strap_pitch   25.30
-set strap_offset  2.00
-set strap_step    2.76
+set segment_sites $ivsleep_tap_sites
 set seed          7
 set route_iters   64
 set_thread_count $threads
@@ -74,7 +72,7 @@ stage read {
     set masters [lsort -unique [lmap {all name} $masters {set name}]]
     read_lef $tlef
     read_lef tech/ivsleep_16t.lef
-    foreach cell [lsort -unique [concat $masters ivsleep_tap ivsleep_fill_1 ivsleep_fill_4]] {
+    foreach cell [lsort -unique [concat $masters $ivsleep_tap $ivsleep_fill]] {
         if {![file exists lef/$cell.lef]} { fail "no LEF for cell $cell (lef/$cell.lef)" }
         read_lef lef/$cell.lef
     }
@@ -110,7 +108,7 @@ stage floorplan {
     set header_columns [expr {int(ceil([llength $headers] / double($rows)))}]
 
     set site_width $::ivs(site_width)
-    set tap_width  [ord::dbu_to_microns [[[ord::get_db] findMaster ivsleep_tap] getWidth]]
+    set tap_width  [ord::dbu_to_microns [[[ord::get_db] findMaster $ivsleep_tap] getWidth]]
     set segment    [expr {$segment_sites * $site_width}]
     set height     [expr {$rows * $::ivs(site_height)}]
     set segments   [expr {2 * (($header_columns + 1) / 2) - 1}]
@@ -118,7 +116,7 @@ stage floorplan {
         incr segments
     }
     set width [expr {$segments * $segment + $tap_width}]
-    initialize_floorplan -site $::ivs(site_name) \
+    initialize_floorplan -site $ivsleep_site \
         -die_area  [list 0 0 [expr {$width + 2 * $margin_x}] [expr {$height + 2 * $margin_y}]] \
         -core_area [list $margin_x $margin_y [expr {$width + $margin_x}] [expr {$height + $margin_y}]]
     source $platform/make_tracks.tcl
@@ -140,7 +138,7 @@ proc place {inst row x} {
 
 stage columns {
     set block [ord::get_db_block]
-    set tap   [[ord::get_db] findMaster ivsleep_tap]
+    set tap   [[ord::get_db] findMaster $ivsleep_tap]
     set step  [expr {$segment_sites * [ord::microns_to_dbu $::ivs(site_width)]}]
     set left  [[$block getCoreArea] xMin]
     set row_list [$block getRows]
@@ -167,97 +165,30 @@ stage columns {
     puts "flow: [expr {$segments + 1}] tap columns, [llength $headers] headers in $header_columns columns"
 }
 
-# ---- always-on straps --------------------------------------------
-# pdngen removes straps that reach none of its own shapes, and the VDD
-# and KVDD stripes belong to the cells, so these straps are drawn here.
-# Each crosses every stripe of its net with a stack of via2 and via3
-# cuts under a met3 plate the size of the crossing, and carries a pin.
-proc always_on_straps {nets} {
-    global strap_width strap_pitch strap_offset strap_step
-    set block [ord::get_db_block]
-    set tech  [[ord::get_db] getTech]
-    set met3  [$tech findLayer met3]
-    set met4  [$tech findLayer met4]
-    set via2  [$tech findVia M2M3_PR]
-    set via3  [$tech findVia M3M4_PR]
-    set core  [$block getCoreArea]
-    set cut   [ord::microns_to_dbu 0.40]
-    set inset [ord::microns_to_dbu 0.165]
-    set width [ord::microns_to_dbu $strap_width]
-    set pitch [ord::microns_to_dbu $strap_pitch]
-    set step  [ord::microns_to_dbu $strap_step]
-    set height [ord::microns_to_dbu $::ivs(site_height)]
-    set count 0
-
-    foreach net $nets slot {2 3} {
-        set dbnet [$block findNet $net]
-        if {$dbnet eq "NULL"} { fail "no net $net" }
-        set key    [string tolower $net]
-        set centre [ord::microns_to_dbu $::ivs(${key}_centre)]
-        set half   [ord::microns_to_dbu [expr {$::ivs(${key}_width) / 2.0}]]
-        set swire  [odb::dbSWire_create $dbnet ROUTED]
-        set bterm  [odb::dbBTerm_create $dbnet $net]
-        $bterm setSigType POWER
-        $bterm setIoType INOUT
-        $bterm setSpecial
-
-        set x1 [expr {[$core xMin] + [ord::microns_to_dbu $strap_offset] + $slot * $step}]
-        while {$x1 + $width <= [$core xMax]} {
-            set x2 [expr {$x1 + $width}]
-            odb::dbSBox_create $swire $met4 $x1 [$core yMin] $x2 [$core yMax] STRIPE
-            set pin [odb::dbBPin_create $bterm]
-            odb::dbBox_create $pin $met4 $x1 [$core yMin] $x2 [$core yMax]
-            $pin setPlacementStatus FIRM
-
-            foreach row [$block getRows] {
-                set bottom [[$row getBBox] yMin]
-                set y [expr {[$row getOrient] eq "R0" ? $bottom + $centre : $bottom + $height - $centre}]
-                odb::dbSBox_create $swire $met3 $x1 [expr {$y - $half}] $x2 [expr {$y + $half}] STRIPE
-                set xc [expr {($x1 + $x2) / 2}]
-                set n  [expr {(($x2 - $x1) / 2 - $inset) / $cut}]
-                for {set k [expr {-$n}]} {$k <= $n} {incr k} {
-                    odb::dbSBox_create $swire $via2 [expr {$xc + $k * $cut}] $y STRIPE
-                    odb::dbSBox_create $swire $via3 [expr {$xc + $k * $cut}] $y STRIPE
-                    incr count
-                }
-            }
-            incr x1 $pitch
-        }
+# ---- power grid --------------------------------------------------
+# The flow stops if any instance's supply pins are open or shorted.
+proc supplies_checked {} {
+    if {[catch {ivsleep_check_supplies} message]} {
+        fail $message
     }
-    puts "flow: $count via2 and via3 stacks to the VDD and KVDD stripes"
+    puts "flow: supply pins of $message instances on their own nets"
 }
 
-# ---- power grid --------------------------------------------------
-# VPWR and VGND run as met1 followpins along the rails, with met4
-# straps and via stacks that pdngen draws; VPWR stacks land in the
-# met2-free band around the rail. Each strap group holds VGND, VPWR,
-# VDD and KVDD in that order, strap_step apart.
 stage grid {
-    foreach net {VPWR VDD KVDD} {
-        add_global_connection -net $net -inst_pattern .* -pin_pattern "^$net\$" -power
-    }
-    add_global_connection -net VGND -inst_pattern .* -pin_pattern {^VGND$} -ground
-    global_connect
-
-    set_voltage_domain -name CORE -power VPWR -ground VGND -secondary_power {VDD KVDD}
-    define_pdn_grid -name grid -voltage_domains CORE -pins met4
-    add_pdn_stripe -grid grid -layer met1 -width $::ivs(rail_width) -followpins
-    add_pdn_stripe -grid grid -layer met4 -width $strap_width -pitch $strap_pitch \
-        -offset $strap_offset -spacing [expr {$strap_step - $strap_width}] \
-        -starts_with GROUND -nets {VGND VPWR}
-    add_pdn_connect -grid grid -layers {met1 met4}
-    pdngen
-    always_on_straps {VDD KVDD}
+    source platform/global_connect.tcl
+    supplies_checked
+    source platform/pdn.tcl
 }
 
 # ---- placement ---------------------------------------------------
 stage place {
-    set_routing_layers -signal met1-met4
+    set_routing_layers -signal $ivsleep_layers
     place_pins -hor_layers met3 -ver_layers met2
     global_placement -density 0.65
     detailed_placement
-    filler_placement {ivsleep_fill_4 ivsleep_fill_1}
+    filler_placement $ivsleep_fill
     global_connect
+    supplies_checked
     check_placement -verbose
 }
 

@@ -149,6 +149,7 @@ def flow_copy(tmp_path):
     """The flow's inputs in a scratch tree, as make block leaves them."""
     copy = tmp_path / "project"
     shutil.copytree(ROOT / "block", copy / "block")
+    shutil.copytree(ROOT / "platform", copy / "platform")
     shutil.copytree(ROOT / "lef", copy / "lef")
     (copy / "tech").mkdir()
     shutil.copy(ROOT / "tech" / "ivsleep_16t.lef", copy / "tech")
@@ -182,6 +183,30 @@ def test_flow_stops_on_a_split_vpwr(tmp_path):
     assert result.returncode != 0
     assert "flow: supply net VPWR is not one piece" in result.stdout + result.stderr
     assert "block route" not in result.stdout
+
+
+def test_flow_stops_on_the_kit_platform_connections(tmp_path):
+    copy = flow_copy(tmp_path)
+    patch = ROOT / "tests" / "faults" / "block_sky130hd_connections.patch"
+    subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=copy, check=True, capture_output=True)
+    result = run_flow(copy)
+    log = result.stdout + result.stderr
+    assert result.returncode != 0
+    assert "VPWR and VDD on one net (VDD)" in log
+    assert "KVDD is on no net" in log
+    assert "block grid" not in result.stdout
+
+
+def test_flow_stops_on_vpwr_tied_to_kvdd(tmp_path):
+    copy = flow_copy(tmp_path)
+    patch = ROOT / "tests" / "faults" / "block_vpwr_on_kvdd.patch"
+    subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=copy, check=True, capture_output=True)
+    result = run_flow(copy)
+    log = result.stdout + result.stderr
+    assert result.returncode != 0
+    assert "VPWR and KVDD on one net (KVDD)" in log
+    assert "VPWR and VDD" not in log
+    assert "block grid" not in result.stdout
 
 
 # ---- the block that make block built -----------------------------
