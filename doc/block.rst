@@ -40,7 +40,9 @@ VGND       supply     ground, met4 pins
 -------
 
 block/flow.tcl is a plain OpenROAD script on the technology LEF of the
-sky130hd platform, tech/ivsleep_16t.lef and the cells' LEF. Its steps are:
+sky130hd platform, tech/ivsleep_16t.lef and the cells' LEF. It takes the
+site, tap, fill and strap values, the global connections and the power grid
+from platform/, as a user's flow would. Its steps are:
 
 1. Floorplan on 8 rows of ivsleep_16t, so that four pairs of rows each share
    a VPWR rail. Tap columns cut every row into segments of 59 sites
@@ -50,9 +52,13 @@ sky130hd platform, tech/ivsleep_16t.lef and the cells' LEF. Its steps are:
 2. Header columns at the left of segments 0, 2 and so on, one header per row,
    so that every pair of rows has headers of its own. The RETDFF_1 (25.3 um)
    go into the header-free segments.
-3. The grid. VPWR and VGND are met1 followpins along the rails, with met4
-   straps and via stacks from pdngen; the VPWR stacks land in the met2-free
-   band around the rail. pdngen connects only its own shapes, so the VDD and
+3. The grid. platform/global_connect.tcl puts VPWR, VDD, KVDD and VGND on
+   nets of their own, and platform/check_supplies.tcl stops the flow if any
+   instance has a supply pin on no net, VPWR on the net of VDD or KVDD, or
+   VGND on a power net. It runs again after the fill cells are placed.
+   platform/pdn.tcl then draws the grid. VPWR and VGND are met1 followpins
+   along the rails, with met4 straps and via stacks from pdngen; the VPWR
+   stacks land in the met2-free band around the rail. pdngen connects only its own shapes, so the VDD and
    KVDD straps are drawn by the script, each with three via2 and via3 cuts
    under a met3 plate where it crosses a stripe of its net. A strap group of
    all four nets repeats every 25.3 um.
