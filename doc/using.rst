@@ -1,0 +1,109 @@
+Using the library
+=================
+
+2. Synthesis with Yosys
+-----------------------
+
+platform/synth.tcl maps a register-transfer design of one power-gated
+domain onto the library. Every flip-flop becomes ivsleep_retdff_1, and every
+RETN pin goes to the domain's retention net, which the user names. Load
+enables and synchronous resets become logic in front of D, so that no user
+signal reaches RETN. All other logic goes to sky130_fd_sc_hd through ABC.
+The recipe runs from any folder:
+
+.. code-block:: sh
+
+   SYNTH_RTL="rtl/core.v rtl/alu.v" SYNTH_TOP=core SYNTH_RETENTION=retn \
+   SYNTH_NETLIST=build/synth/core.v yosys -q -c platform/synth.tcl
+
+The settings are given in the following table.
+
+=================  ==============================================  ====================================
+Variable           Meaning                                         Default
+=================  ==============================================  ====================================
+SYNTH_RTL          Verilog files of the design, separated by       required
+                   spaces
+SYNTH_TOP          top module                                      required
+SYNTH_RETENTION    retention net, one bit of the top module        required
+SYNTH_NETLIST      netlist written by the recipe                   required
+SYNTH_LIBERTY      Liberty of the library                          lib/ivsleep__tt_025C_1v80.lib
+SYNTH_KIT_LIBERTY  Liberty of the kit cells                        sky130_fd_sc_hd__tt_025C_1v80.lib
+                                                                   under $PDK_ROOT
+=================  ==============================================  ====================================
+
+The retention net must be an input port of the top module or the X output
+of an ivsleep_aobuf_8 that the RTL instances. The recipe writes the netlist
+and, beside it, a .stat file with the cell counts and areas. Its last line
+on standard output gives the count of RETN pins on the retention net.
+
+The recipe takes the steps in the following table.
+
+==================  ===============================================================
+Step                Action
+==================  ===============================================================
+Read                both Liberty files as black boxes, then the RTL; checks the
+                    CLK, D, RETN and Q pins of ivsleep_retdff_1 and the kit's tie
+                    and buffer cells
+Generic synthesis   ``synth -flatten -noabc``; each flip-flop is named after its Q
+                    net with the suffix _reg
+Flip-flops          ``dfflegalize -cell $_DFF_P_ 01`` turns enables and
+                    synchronous resets into muxes and gates; platform/retdff_map.v
+                    maps each $_DFF_P_ onto ivsleep_retdff_1
+Retention net       ``connect -port`` puts RETN of each mapped cell on the net
+Logic               ``abc`` with the kit Liberty, without the lpflow and probe
+                    cells; constants on sky130_fd_sc_hd__conb_1, port-to-port
+                    connections through sky130_fd_sc_hd__buf_2
+Checks              every ivsleep_retdff_1 RETN on the retention net, and no
+                    generic cell left
+==================  ===============================================================
+
+The library has no plain inverter or buffer yet, so inverters and buffers
+are kit cells, including the clock inverter of a falling-edge flip-flop.
+The recipe never chooses ivsleep_ssinv_8 or ivsleep_aobuf_8, since they need
+sleep pins or the KVDD supply. A design that needs them instances them in
+its RTL, and the recipe keeps those instances. An ivsleep_retdff_1 that the
+RTL instances keeps its own RETN connection, and the final check judges it
+with the mapped ones.
+
+The recipe stops with a line starting ``synth:`` on standard error, a
+non-zero exit and no netlist in each case of the following table.
+
+============================  ===========================================================
+Case                          Reason
+============================  ===========================================================
+asynchronous reset or set     ivsleep_retdff_1 has neither
+latch                         the library has no latch
+unfit retention net           absent, wider than one bit, or neither an input port nor the
+                              X of an ivsleep_aobuf_8
+RETN off the retention net    an ivsleep_retdff_1 that the RTL instances has RETN on
+                              another net
+unreadable input              a setting, RTL file or Liberty file is missing, or Yosys
+                              cannot parse a file
+============================  ===========================================================
+
+Initial values of registers are dropped with a warning on standard error.
+
+tests/test_synth.py runs the recipe on the RTL in tests/cases/synth and
+simulates each mapped register against its RTL in Icarus Verilog, with the
+library's Verilog models and the kit's models (FUNCTIONAL, UNIT_DELAY=#1).
+The stimulus is random with seed 2024 over 200 cycles of 10 ns. RETN is low
+in cycles 40 to 45 and 120 to 122, where the RTL's clock edge is withheld
+and the mapped register must hold. Q matched the RTL in every cycle for
+reg8_load and reg8. reg8_aobuf is checked for its RETN connections only.
+The mapped netlists are given in the following table.
+
+===========  ==============================  =================  ==================================
+Design       RTL                             RETN pins          Cells
+===========  ==============================  =================  ==================================
+reg8_load    8 bits with a load enable       8 of 8 on retn     8 ivsleep_retdff_1,
+                                                                8 sky130_fd_sc_hd__mux2_1;
+                                                                1191.1 um2
+reg8         8 bits loaded on every clock    8 of 8 on retn     8 ivsleep_retdff_1; 1101.1 um2
+reg8_aobuf   reg8_load with RETN through     8 of 8 on retn_ao  1 ivsleep_aobuf_8,
+             an ivsleep_aobuf_8                                 8 ivsleep_retdff_1,
+                                                                8 sky130_fd_sc_hd__mux2_1;
+                                                                1206.2 um2
+===========  ==============================  =================  ==================================
+
+In reg8_load the load enable drives only the S pins of the muxes, whose
+outputs feed D.
