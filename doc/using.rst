@@ -1,6 +1,67 @@
 Using the library
 =================
 
+1. Place and route with OpenROAD
+--------------------------------
+
+The library's VPWR is the switched rail that the headers drive, where the
+kit's VPWR is the true supply. The sky130hd platform's pdn.tcl ties every
+VPWR pin to VDD, which shorts every header and leaves KVDD open. A flow
+therefore takes its connections and power grid from platform/, whose files
+are given in the following table.
+
+===========================  ====================================================
+File                         Contents
+===========================  ====================================================
+platform/settings.tcl        site, tap and fill cells, tap spacing (59 sites),
+                             routing layers and the met4 strap values
+platform/global_connect.tcl  VPWR, VDD, KVDD and VGND pins each to a net of its
+                             own name
+platform/check_supplies.tcl  ivsleep_check_supplies, which raises an error if an
+                             instance has a supply pin on no net, VPWR on the net
+                             of VDD or KVDD, or VGND on a power net
+platform/pdn.tcl             VPWR and VGND rails with met4 straps from pdngen,
+                             then the VDD and KVDD straps over the cells' met2
+                             stripes
+===========================  ====================================================
+
+The files read the row template's values, which ``make template`` writes to
+build/template/ivsleep_16t.tcl. After the design is linked and the
+floorplan made on the ivsleep_16t site, the steps are the following, in
+OpenROAD's Tcl:
+
+.. code-block:: tcl
+
+   source build/template/ivsleep_16t.tcl
+   source platform/settings.tcl
+   source platform/check_supplies.tcl
+   # read_lef, read_verilog, link_design, initialize_floorplan -site $ivsleep_site
+   source $::env(FLOW_HOME)/platforms/sky130hd/make_tracks.tcl
+   # taps: one $ivsleep_tap every $ivsleep_tap_sites sites in every row
+   source platform/global_connect.tcl
+   ivsleep_check_supplies
+   source platform/pdn.tcl
+
+Cells are read from tech/ivsleep_16t.lef, the sky130hd technology LEF and
+lef/. block/flow.tcl is the worked example. It runs these steps on the
+power-gated block, places taps and header columns, runs
+ivsleep_check_supplies again after the fill cells are placed, and routes on
+met1 to met4. A copy of that flow with the sky130hd platform's global
+connections in place of platform/global_connect.tcl
+(tests/faults/block_sky130hd_connections.patch) stops before the grid with
+the following message, which tests/test_block.py checks:
+
+.. code-block:: text
+
+   flow: supply connections: 144 faults; a VPWR pin of an ivsleep cell is the
+   switched rail and needs platform/global_connect.tcl:
+     bit0_ff: KVDD is on no net
+     bit0_ff: VPWR and VDD on one net (VDD)
+
+Kit cells sit on the kit's own 2.72 um rows, so a block on ivsleep rows can
+hold only the library's cells. A netlist from the Yosys recipe below that
+uses kit logic needs rows of both kinds, which block/flow.tcl does not make.
+
 2. Synthesis with Yosys
 -----------------------
 
