@@ -10,7 +10,8 @@ schematic.
 ## 1. Set-up
 
 A machine of the project's kind (the chip image, with Magic, Netgen, xschem, OpenROAD,
-ngspice, KLayout and the sky130A PDK under PDK_ROOT) needs nothing else. Each
+Yosys, Icarus Verilog, ngspice, KLayout and the sky130A PDK under PDK_ROOT) needs
+nothing else. Each
 command below installs the Python packages that it needs with pip.
 
 | Command      | What it does |
@@ -36,6 +37,7 @@ The folders are given in the following table.
 |------------|----------|
 | template/  | row template (ivsleep_16t.yaml) and the Magic drawing procedures |
 | block/     | block netlist source and its generated Verilog, OpenROAD flow, GDS and picture scripts |
+| platform/  | the library's OpenROAD platform addition (global connections, supply check, power grid, settings) and Yosys recipe; doc/using.rst |
 | cells/     | one folder for each cell: schematic, symbol, layout generator and its generated .mag |
 | tech/      | site LEF, and the Magic, Netgen and xschem set-up pointing into PDK_ROOT |
 | ivsleep/   | Python package: template reader, spec rows, block netlist and report, characteriser, Liberty and Verilog writers |
@@ -45,7 +47,7 @@ The folders are given in the following table.
 | verilog/   | Verilog models, written from the typical Liberty by ivsleep/verilog.py |
 | signoff/   | sign-off configuration, locked limits, generated spec rows, pending list |
 | tests/     | pytest, tests/cases/ (decks and inputs written here), tests/faults/ (fault patches and planted test bugs) |
-| doc/       | design review table, hand checks, block report, characterisation |
+| doc/       | design review table, hand checks, block report, characterisation, use in OpenROAD and Yosys |
 
 spec.yaml holds the design targets of the speed figures, each with the
 calculation or schematic run that set it. ivsleep/spec.py turns it into the
