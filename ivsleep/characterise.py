@@ -9,7 +9,10 @@ import shutil
 import sys
 import time as clock
 from concurrent.futures import ThreadPoolExecutor
+from contextlib import contextmanager
+from itertools import combinations
 from pathlib import Path
+from typing import NamedTuple
 
 from ivsleep import celldesc, measure, spice
 from ivsleep.boolean import assignments
@@ -29,10 +32,66 @@ CAPACITANCE_SLEW  = 2           # index into SLEWS
 SETTLE            = 10e-6       # quiet time before a flop's leakage reading
 CONSTRAINT_STEP   = 50e-12      # largest time step of a constraint trial
 CONSTRAINT_RELTOL = 1e-3
+PROBE_FLOOR       = 0.5e-9      # least settle of a probe window
+PROBE_MARGIN      = 4           # probe settle in output slews at the first run's drive
+DRIVE_TRIES       = 3           # first probe runs before the drive is given up
+DRIVE_GROWTH      = 4           # settle of each first run over the one before
 
 
 class CharacteriseError(RuntimeError):
     pass
+
+
+class Unsettled(CharacteriseError):
+    """An output edge that does not end inside its window."""
+
+
+class StageError(CharacteriseError):
+    """An error that already names its stage, arc and load."""
+
+
+# ---- error context -----------------------------------------------------
+def state_text(values):
+    return " ".join(f"{pin}={value}" for pin, value in values.items()) or "no other input"
+
+
+def arc_text(cell, arc, side=None):
+    """Related pin, output, condition and side state of an arc."""
+    text = f"{arc['related']} to {arc['output']}"
+    if arc.get("when"):
+        text += f" when {arc['when']}"
+    if side is None:
+        return text
+    if arc["type"] == "combinational":
+        return f"{text} with {state_text(side)}"
+    (rise_data, rise_held), (fall_data, fall_held) = side
+    return (f"{text} rising from {state_text({**rise_data, cell.state: rise_held})}"
+            f" and falling from {state_text({**fall_data, cell.state: fall_held})}")
+
+
+def load_text(*loads):
+    if not loads or not any(loads):
+        return "no load"
+    shown = " and ".join(f"{load * 1e15:.4g}" for load in sorted(set(loads)))
+    return f"load {shown} fF"
+
+
+def locate(error, text):
+    """ERROR, with TEXT naming its load for the stage to add."""
+    error.context = text
+    return error
+
+
+@contextmanager
+def stage(*words):
+    """Errors inside name the stage, arc and load given in WORDS."""
+    try:
+        yield
+    except StageError:
+        raise
+    except (CharacteriseError, measure.MeasureError, spice.SpiceError) as error:
+        where = [*words, getattr(error, "context", None)]
+        raise StageError(f"{', '.join(word for word in where if word)}: {error}") from error
 
 
 def ramp(slew):
@@ -172,7 +231,7 @@ def logic_arcs(cell):
                              "when": condition.text if condition else None,
                              "sense": sense, "sides": sides, "index": len(arcs)})
         if not any(arc["output"] == output.name for arc in arcs):
-            raise CharacteriseError(f"{cell.name}/{output.name}: no input sensitises it")
+            raise StageError(f"arcs, {output.name}, no load: no legal input state sensitises it")
     return arcs
 
 
@@ -191,7 +250,8 @@ def flop_arcs(cell):
                     if before != after and after == target:
                         edges.setdefault(target, []).append((data, held))
         if set(edges) != {0, 1}:
-            raise CharacteriseError(f"{cell.name}/{output.name}: the clock cannot make it both rise and fall")
+            raise StageError(f"arcs, {cell.clock} to {output.name}, no load: "
+                             "the clock cannot make it both rise and fall")
         arcs.append({"output": output.name, "related": cell.clock, "type": "rising_edge",
                      "when": None, "sense": "non_unate",
                      "sides": list(zip(edges[1], edges[0])), "index": len(arcs)})
@@ -247,31 +307,113 @@ def measure_edges(bench, arc, waves, windows, load):
         before = measure.level_at(time, waves[output], start)
         out_rising = before < 0.5 * swing_out
         sense = "rise" if out_rising else "fall"
-        # a slow input can move the output before it reaches half way
-        delay = measure.crossing(time, waves[output], 0.5 * swing_out, out_rising, start) - begin
-        slew = measure.slew(time, waves[output], swing_out, out_rising, start)
+        try:
+            # a slow input can move the output before it reaches half way
+            delay = measure.crossing(time, waves[output], 0.5 * swing_out, out_rising, start) - begin
+            slew = measure.slew(time, waves[output], swing_out, out_rising, start)
+            end = measure.crossing(time, waves[output], (0.8 if out_rising else 0.2) * swing_out,
+                                   out_rising, start)
+        except measure.MeasureError as error:
+            raise Unsettled(f"output {sense}: {error}") from error
+        if end > stop:
+            raise Unsettled(f"the output {sense} ends at {end:.4g} s, past its window's end at {stop:.4g} s")
         base = measure.mean(time, power, stop - 0.05 * (stop - start), stop)
         energy = measure.integral(time, power, start, stop) - base * (stop - start)
         if out_rising:
             energy -= load * swing_out ** 2
         if sense in results:
-            raise CharacteriseError(f"{bench.cell.name}/{output}: two {sense} edges in one run")
+            raise Unsettled(f"two output {sense} edges in one run")
         results[sense] = {"delay": delay, "transition": slew, "energy": energy}
     if set(results) != {"rise", "fall"}:
-        raise CharacteriseError(f"{bench.cell.name}/{output}: the run did not both raise and lower it")
+        raise Unsettled("the run did not both raise and lower the output")
+    return results
+
+
+def edge_session(bench, arc, side, points, settle, name):
+    """One session over (slew, load) POINTS; its errors name the load."""
+    make = flop_run if arc["type"] == "rising_edge" else logic_run
+    try:
+        plans = [make(bench, arc, side, slew, load, settle(load)) for slew, load in points]
+        waves = bench.run(name, [run for run, _ in plans])
+    except (CharacteriseError, spice.SpiceError) as error:
+        raise locate(error, load_text(*(load for _, load in points)))
+    results = []
+    for wave, (_, windows), (slew, load) in zip(waves, plans, points):
+        try:
+            results.append(measure_edges(bench, arc, wave, windows, load))
+        except (CharacteriseError, measure.MeasureError) as error:
+            raise locate(error, f"{load_text(load)}, input slew {slew * 1e12:.4g} ps")
     return results
 
 
 def table_session(bench, arc, side, points, settle, name):
-    """One session over (slew, load) POINTS of one arc and side state."""
-    make = flop_run if arc["type"] == "rising_edge" else logic_run
-    plans = [make(bench, arc, side, slew, load, settle(load)) for slew, load in points]
-    waves = bench.run(name, [run for run, _ in plans])
-    return [measure_edges(bench, arc, wave, windows, load)
-            for wave, (_, windows), (_, load) in zip(waves, plans, points)]
+    with stage("tables", arc_text(bench.cell, arc, side)):
+        return edge_session(bench, arc, side, points, settle, name)
 
 
 # ---- output drive --------------------------------------------------------
+def slowest_slew(result):
+    return max(result["rise"]["transition"], result["fall"]["transition"])
+
+
+def first_drive(attempt, where):
+    """ATTEMPT(settle, number) at settles growing by DRIVE_GROWTH, DRIVE_TRIES times at most.
+
+    Returns the first result whose edges all end inside their windows, and
+    its settle.
+    """
+    settle = PROBE_FLOOR
+    for number in range(DRIVE_TRIES):
+        try:
+            return attempt(settle, number), settle
+        except (Unsettled, measure.MeasureError) as error:
+            last = error
+            settle *= DRIVE_GROWTH
+    raise StageError(f"probe, {where}: no whole output edge in {DRIVE_TRIES} runs, the longest "
+                     f"with {settle / DRIVE_GROWTH * 1e9:.3g} ns to settle ({last})")
+
+
+def probe_settle(first, load):
+    """Settle of a probe window: the first run's delay, and slews at its drive, over a floor."""
+    lag = max(edge["delay"] for edge in first["result"].values())
+    drive = slowest_slew(first["result"]) / first["load"]
+    return PROBE_FLOOR + lag + PROBE_MARGIN * drive * load
+
+
+def probe_case(bench, arc, side, label):
+    """Slew fit and max capacitance of one arc and side state.
+
+    A short first run at the least probe load gives the cell's own drive,
+    and each later run lasts long enough for that drive at its load.
+    """
+    slew = SLEWS[2]
+    least, most = PROBE_LOADS
+    where = arc_text(bench.cell, arc, side)
+
+    # first run, lengthened until it settles
+    def attempt(settle, number):
+        return edge_session(bench, arc, side, [(slew, least)], lambda load: settle,
+                            f"{label}.first{number}")[0]
+
+    with stage("probe", where):
+        low, _ = first_drive(attempt, f"{where}, {load_text(least)}")
+        first = {"result": low, "load": least}
+        settle = lambda load: probe_settle(first, load)
+
+        # slew straight in load
+        high = edge_session(bench, arc, side, [(slew, most)], settle, f"{label}.most")[0]
+        gain = (slowest_slew(high) - slowest_slew(low)) / (most - least)
+        if gain <= 0:
+            raise locate(CharacteriseError("output slew does not grow with load"), load_text(least, most))
+        offset = slowest_slew(high) - gain * most
+        guess = (MAX_TRANSITION - offset) / gain
+
+        # once more at the guess
+        check = edge_session(bench, arc, side, [(slew, guess)], settle, f"{label}.check")[0]
+    lag = max(edge["delay"] for result in (low, high) for edge in result.values())
+    return guess * MAX_TRANSITION / slowest_slew(check), offset, gain, lag
+
+
 def probe(bench, arcs, pool):
     """Max capacitance of each output, and a slew estimate for run lengths.
 
@@ -280,33 +422,13 @@ def probe(bench, arcs, pool):
     is tried once more and scaled by the slew found there. The weakest arc
     and side state sets the output's max capacitance.
     """
-    slew = SLEWS[2]
-    cases = [(number, arc, index, side) for number, arc in enumerate(arcs)
+    cases = [(arc, side, f"probe{number}.{index}") for number, arc in enumerate(arcs)
              for index, side in enumerate(arc["sides"])]
-
-    def settle(load):
-        return 4 * MAX_TRANSITION * load / 1e-12 + 0.5e-9
-
-    def slowest_slew(result):
-        return max(result["rise"]["transition"], result["fall"]["transition"])
-
-    jobs = [pool.submit(table_session, bench, arc, side, [(slew, load) for load in PROBE_LOADS],
-                        settle, f"probe{number}.{index}") for number, arc, index, side in cases]
-    fits, lag = [], 0.0
-    for job in jobs:
-        low, high = job.result()
-        lag = max([lag] + [edge["delay"] for result in (low, high) for edge in result.values()])
-        gain = (slowest_slew(high) - slowest_slew(low)) / (PROBE_LOADS[1] - PROBE_LOADS[0])
-        if gain <= 0:
-            raise CharacteriseError(f"{bench.cell.name}: output slew does not grow with load")
-        offset = slowest_slew(high) - gain * PROBE_LOADS[1]
-        fits.append((offset, gain, (MAX_TRANSITION - offset) / gain))
-
-    jobs = [pool.submit(table_session, bench, arc, side, [(slew, guess)], settle, f"check{number}.{index}")
-            for (number, arc, index, side), (_, _, guess) in zip(cases, fits)]
-    found = {}
-    for (number, arc, index, side), (offset, gain, guess), job in zip(cases, fits, jobs):
-        limit = guess * MAX_TRANSITION / slowest_slew(job.result()[0])
+    jobs = [pool.submit(probe_case, bench, arc, side, label) for arc, side, label in cases]
+    found, lag = {}, 0.0
+    for (arc, _, _), job in zip(cases, jobs):
+        limit, offset, gain, delay = job.result()
+        lag = max(lag, delay)
         found.setdefault(arc["output"], []).append((limit, offset, gain))
     return {output: dict(weakest(entries), lag=lag) for output, entries in found.items()}
 
@@ -363,9 +485,33 @@ def worst(values):
 
 
 # ---- input pins ----------------------------------------------------------
+class Base(NamedTuple):
+    """A state to toggle an input from."""
+    values: dict        # every input, the toggled one low
+    held: int           # state of a flop, else None
+    quiet: bool         # no output moves
+    partners: tuple     # inputs that flip with it to keep the legal condition
+
+
+def partners_for(cell, pin, low):
+    """The fewest other inputs to flip with PIN so that both ends are legal, or None."""
+    others = [p for p in cell.inputs if p != pin and p != cell.clock]
+    for size in range(len(others) + 1):
+        for chosen in combinations(others, size):
+            high = {**low, pin: 1, **{p: 1 - low[p] for p in chosen}}
+            if cell.is_legal(high):
+                return chosen
+    return None
+
+
 def pin_bases(cell, pin):
-    """Base states for toggling PIN: (values, held state, outputs stay)."""
-    bases = []
+    """Legal base states for toggling PIN, quiet ones first, then those with fewest partners.
+
+    An input that the legal condition ties to others (SLEEP and SLEEP_B)
+    moves together with the fewest of them. Its edges then share their
+    energy, so such a base is never quiet.
+    """
+    candidates = []
     if cell.kind == "flop":
         for data in assignments([p for p in cell.data_pins if p != pin]):
             for held in (0, 1):
@@ -374,22 +520,40 @@ def pin_bases(cell, pin):
                     quiet = cell.ff["next_state"]({**data, cell.state: held}) == held
                 else:
                     quiet = True
-                bases.append((values, held, quiet))
-        return bases
-    others = [p for p in cell.inputs if p != pin]
-    for side in assignments(others):
-        low, high = {**side, pin: 0}, {**side, pin: 1}
-        legal = cell.is_legal(low) and cell.is_legal(high)
-        quiet = outputs_of(cell, low) == outputs_of(cell, high)
-        bases.append((low, None, quiet and legal))
-    bases.sort(key=lambda base: not base[2])
+                candidates.append((values, held, quiet))
+    else:
+        for side in assignments([p for p in cell.inputs if p != pin]):
+            low, high = {**side, pin: 0}, {**side, pin: 1}
+            candidates.append((low, None, outputs_of(cell, low) == outputs_of(cell, high)))
+    bases = []
+    for values, held, quiet in candidates:
+        if not cell.is_legal(values):
+            continue
+        partners = partners_for(cell, pin, values)
+        if partners is not None:
+            bases.append(Base(values, held, quiet and not partners, partners))
+    if not bases:
+        raise StageError(f"pins, {pin}, no load: no legal state lets it toggle")
+    bases.sort(key=lambda base: (not base.quiet, len(base.partners)))
     return bases
 
 
 def pin_session(bench, pin, base, name):
     """PIN rises and falls from BASE at each input slew."""
     cell = bench.cell
-    values, held, _ = base
+    others = {p: v for p, v in base.values.items() if p != pin}
+    if base.held is not None:
+        others[cell.state] = base.held
+    where = f"{pin} with {state_text(others)}"
+    if base.partners:
+        where += f", {' and '.join(base.partners)} flipping with it"
+    with stage("pins", where, "no load"):
+        return pin_runs(bench, pin, base, name)
+
+
+def pin_runs(bench, pin, base, name):
+    cell = bench.cell
+    values, held = base.values, base.held
     runs, windows = [], []
     for slew in SLEWS:
         if cell.kind == "flop":
@@ -400,7 +564,9 @@ def pin_session(bench, pin, base, name):
         first += 0.5e-9
         half = 1.5e-9 + ramp(slew)
         stop = first + 2 * half
-        edges += [(first, pin, 1, slew), (first + half, pin, 0, slew)]
+        for moving in (pin, *base.partners):
+            low = values[moving]
+            edges += [(first, moving, 1 - low, slew), (first + half, moving, low, slew)]
         runs.append(spice.Run(f"{pin} slew {slew:.3g}", bench.stimulus(start, edges, stop),
                               {}, stop, step_for(ramp(slew), ramp(FAST))))
         windows.append(((first, first + half), (first + half, stop)))
@@ -425,7 +591,7 @@ def pins(bench, pool):
     submitted = {}
     for pin in cell.inputs:
         bases = pin_bases(cell, pin)
-        quiet = [base for base in bases if base[2]]
+        quiet = [base for base in bases if base.quiet]
         chosen = quiet or bases[:1]
         submitted[pin] = (bool(quiet), [pool.submit(pin_session, bench, pin, base, f"pin.{pin}.{number}")
                                         for number, base in enumerate(chosen)])
@@ -471,8 +637,13 @@ def leakage(bench):
     off devices leave nodes that take microseconds to settle in a transient.
     A flop is set by clock pulses and read after SETTLE.
     """
+    states = leakage_states(bench.cell)
+    with stage("leakage", "states " + ", ".join(when for _, _, when in states), "no load"):
+        return leakage_runs(bench, states)
+
+
+def leakage_runs(bench, states):
     cell = bench.cell
-    states = leakage_states(cell)
     if cell.kind != "flop":
         runs = [spice.Run(when, bench.stimulus(values, [], 1e-9), {}, 1e-9, 1e-9, op=True)
                 for values, _, when in states]
@@ -491,7 +662,8 @@ def leakage(bench):
     power = bench.power(wave)
     found = []
     for (values, held, when), (begin, end) in zip(states, windows):
-        found.append({"when": when, "value": measure.mean(wave["time"], power, begin, end)})
+        with stage("leakage", f"state {when}", "no load"):
+            found.append({"when": when, "value": measure.mean(wave["time"], power, begin, end)})
     return found
 
 
@@ -577,32 +749,42 @@ def constraint_search(bench, pin, kind, new, case, load, name):
         return [judge(bench, wave, middle, case, ref)
                 for wave, (_, middle), ref in zip(waves, plans, reference)]
 
-    # ends of the range
-    for k, (passed, delay) in enumerate(trial(high, "high")):
-        if not passed:
-            raise CharacteriseError(f"{bench.cell.name}/{pin} {kind}: fails even {high[k]:.3g} s away")
-        reference[k] = delay
-    for k, (passed, _) in enumerate(trial(low, "low")):
-        if passed:
-            raise CharacteriseError(f"{bench.cell.name}/{pin} {kind}: passes even at {low[k]:.3g} s")
-
-    for step in range(STEPS):
-        middle = [(a + b) / 2 for a, b in zip(low, high)]
-        for k, (passed, _) in enumerate(trial(middle, step)):
+    where = f"{pin} {kind} {'rising' if new else 'falling'} against {bench.cell.clock} with " \
+            + state_text({**case[0], bench.cell.state: case[1]})
+    with stage("constraints", where, load_text(load)):
+        # ends of the range
+        for k, (passed, delay) in enumerate(trial(high, "high")):
+            if not passed:
+                raise CharacteriseError(f"fails even {high[k]:.3g} s away, {point_text(points[k])}")
+            reference[k] = delay
+        for k, (passed, _) in enumerate(trial(low, "low")):
             if passed:
-                high[k] = middle[k]
-            else:
-                low[k] = middle[k]
+                raise CharacteriseError(f"passes even at {low[k]:.3g} s, {point_text(points[k])}")
+
+        for step in range(STEPS):
+            middle = [(a + b) / 2 for a, b in zip(low, high)]
+            for k, (passed, _) in enumerate(trial(middle, step)):
+                if passed:
+                    high[k] = middle[k]
+                else:
+                    low[k] = middle[k]
     return [high[k:k + 3] for k in range(0, len(points), 3)]
+
+
+def point_text(point):
+    clock_slew, pin_slew = point
+    return f"clock slew {clock_slew * 1e12:.4g} ps, pin slew {pin_slew * 1e12:.4g} ps"
 
 
 def constraints(bench, drive, pool):
     """Setup and hold of each data input against the clock, worst case."""
     cell = bench.cell
-    if len(cell.outputs) != 1:
-        raise CharacteriseError(f"{cell.name}: constraints are searched on flops with one output")
     # the least load lets a disturbed output swing furthest
     load = LOAD_SHARES[0] * min(entry["max_capacitance"] for entry in drive.values())
+    if len(cell.outputs) != 1:
+        outputs = ", ".join(output.name for output in cell.outputs)
+        raise StageError(f"constraints, outputs {outputs}, {load_text(load)}: "
+                         "constraints are searched on flops with one output")
     submitted = []
     for pin in cell.data_pins:
         for kind in ("setup", "hold"):

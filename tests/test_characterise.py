@@ -1,10 +1,13 @@
 # ------------------------------------------------------------------
 # test_characterise.py    characteriser, measures and Liberty writer
 # ------------------------------------------------------------------
-"""Hand-known figures of an ideal cell, picks of worst values, and failures."""
+"""Hand-known figures of an ideal cell and a weak NAND, picks of worst values, and failures."""
 
 import json
 import math
+import re
+import subprocess
+import tomllib
 from concurrent.futures import Future
 from pathlib import Path
 
@@ -62,6 +65,270 @@ def test_capacitance_and_leakage(switchbuf):
 
 def test_arc_is_positive_unate(switchbuf):
     assert switchbuf["outputs"]["Y"]["arcs"][0]["sense"] == "positive_unate"
+
+
+# ---- the weak NAND -----------------------------------------------------------
+# DC current out of Y at full gate drive, in A by output volts, printed by
+# tests/cases/char/weaknand2_drive.sp at tt: the stack of both nfets, and
+# the pfet on A.
+STACK  = {0.36: 63.765e-6, 0.90: 98.530e-6, 1.35: 104.354e-6, 1.44: 105.297e-6, 1.80: 108.800e-6}
+PULLUP = {0.00: 156.634e-6, 0.36: 144.705e-6, 0.45: 141.513e-6, 0.90: 122.204e-6, 1.44: 68.677e-6}
+EDGES  = {"fall": (STACK, (0.90, 1.80)), "rise": (PULLUP, (0.00, 0.90))}
+
+
+def simpson(current, low, high):
+    """Integral of dV / I from LOW to HIGH volts, by Simpson's rule on three currents."""
+    middle = round((low + high) / 2, 2)
+    return (high - low) / 6 * (1 / current[low] + 4 / current[middle] + 1 / current[high])
+
+
+def test_drive_deck_prints_the_hand_currents():
+    result = subprocess.run(["ngspice", "-b", str(CASES / "weaknand2_drive.sp"),
+                             "tests/cases/spec/tt_025C_1v80.inc"], capture_output=True, text=True)
+    printed = {(name, float(f"{whole}.{part}")): abs(float(value)) for name, whole, part, value
+               in re.findall(r"^(fall|rise)_(\d)v(\d\d)\s*=\s*(\S+)", result.stdout, re.MULTILINE)}
+    wanted = {("fall", volts): amps for volts, amps in STACK.items()}
+    wanted.update({("rise", volts): amps for volts, amps in PULLUP.items()})
+    assert set(printed) == set(wanted)
+    for key, amps in wanted.items():
+        assert printed[key] == pytest.approx(amps, rel=1e-3), key
+
+
+@pytest.fixture(scope="module")
+def weaknand(tmp_path_factory):
+    out = tmp_path_factory.mktemp("weaknand2") / "weaknand2.json"
+    code = characterise.main(["--cell", "weaknand2", "--netlist", str(CASES / "weaknand2.spice"),
+                              "--describe", str(CASES / "weaknand2.yaml"),
+                              "--corner", "tt_025C_1v80", "--out", str(out), "-j", "2"])
+    assert code == 0
+    return json.loads(out.read_text())
+
+
+def test_weak_nand_max_capacitance_is_max_transition_through_the_stack(weaknand):
+    hand = characterise.MAX_TRANSITION / simpson(STACK, 0.36, 1.44)
+    assert weaknand["outputs"]["Y"]["max_capacitance"] == pytest.approx(hand, rel=0.05)
+
+
+# The load alone is charged, at the 10 ps input slew where the devices
+# are fully on from the start of the edge.
+@pytest.mark.parametrize("sense", sorted(EDGES))
+def test_weak_nand_delay_and_slew_are_c_dv_over_i(weaknand, sense):
+    current, half_swing = EDGES[sense]
+    arc = weaknand["outputs"]["Y"]["arcs"][0]
+    load = arc["index_2"][4]
+    assert arc["related"] == "A"
+    assert arc[f"cell_{sense}"][0][4] == pytest.approx(load * simpson(current, *half_swing), rel=0.1)
+    assert arc[f"{sense}_transition"][0][4] == pytest.approx(load * simpson(current, 0.36, 1.44), rel=0.1)
+
+
+# A toggles with B low, so Y stays high. Its charge is the pfet's gate
+# over the channel from |vth0| to vdd, and the overlap and fringe of both
+# devices on both sides (tt bins of the kit's models for the two sizes);
+# the nfet's source follows A and forms no channel.
+def test_weak_nand_input_capacitance_is_gate_charge_over_swing(weaknand):
+    oxide = 3.9 * 8.854e-12
+    pfet_channel = oxide / 4.23e-9 * 0.84e-6 * 0.156e-6 * (1 - 0.504 / VDD)
+    pfet_edges = 2 * 0.84e-6 * (5.249e-11 + 9.548e-12 + 1.2e-11)
+    nfet_edges = 2 * 0.42e-6 * (2.449e-10 + 1.4067e-12)
+    hand = pfet_channel + pfet_edges + nfet_edges
+    assert weaknand["pins"]["A"]["capacitance"] == pytest.approx(hand, rel=0.2)
+
+
+# ---- legal states ---------------------------------------------------------------
+SSINV = Path("cells/ivsleep_ssinv_8/ivsleep_ssinv_8.yaml")
+
+
+def test_ssinv_a_is_toggled_in_the_active_mode():
+    cell = celldesc.load(SSINV)
+    bases = characterise.pin_bases(cell, "A")
+    assert bases[0].values == {"SLEEP": 0, "SLEEP_B": 1, "A": 0}
+    for base in bases:
+        assert cell.is_legal(base.values) and cell.is_legal({**base.values, "A": 1})
+        assert base.partners == ()
+
+
+@pytest.mark.parametrize("pin, partner", [("SLEEP", "SLEEP_B"), ("SLEEP_B", "SLEEP")])
+def test_ssinv_sleep_pins_flip_together(pin, partner):
+    cell = celldesc.load(SSINV)
+    for base in characterise.pin_bases(cell, pin):
+        assert base.partners == (partner,)
+        assert not base.quiet
+        high = {**base.values, pin: 1, partner: 1 - base.values[partner]}
+        assert cell.is_legal(base.values) and cell.is_legal(high)
+
+
+# From B=0 C=1, A moves alone in the first and needs B in the second, so
+# the base without a partner lies first in one and later in the other.
+@pytest.mark.parametrize("legal", ["(A ^ B) | C", "(A ^ C) | B"])
+def test_base_with_fewest_partners_comes_first(tmp_path, legal):
+    path = tmp_path / "three.yaml"
+    path.write_text("kind: logic\npg_pins: {VGND: primary_ground, VPWR: primary_power}\n"
+                    "inputs: {A: VPWR, B: VPWR, C: VPWR}\n"
+                    f"outputs: {{Y: {{function: \"A&B&C\", power: VPWR}}}}\nlegal: \"{legal}\"\n")
+    cell = celldesc.load(path)
+    bases = characterise.pin_bases(cell, "A")
+    assert bases[0].partners == ()
+    assert any(base.partners for base in bases)
+
+
+def test_pin_that_the_legal_condition_holds_still_fails(tmp_path):
+    path = tmp_path / "held.yaml"
+    path.write_text((CASES / "weaknand2.yaml").read_text() + 'legal: "A"\n')
+    cell = celldesc.load(path)
+    assert characterise.pin_bases(cell, "B")
+    with pytest.raises(characterise.StageError, match="pins, A, no load: no legal state"):
+        characterise.pin_bases(cell, "A")
+
+
+def test_garbled_legal_condition_fails(tmp_path):
+    path = tmp_path / "garbled.yaml"
+    path.write_text((CASES / "weaknand2.yaml").read_text() + 'legal: "A &"\n')
+    with pytest.raises(celldesc.DescriptionError, match="legal"):
+        celldesc.load(path)
+
+
+def test_signoff_legal_conditions_match_the_descriptions():
+    entries = tomllib.loads(Path("signoff/ivsleep.toml").read_text()).get("cell", [])
+    copies = {entry["name"]: entry["legal"] for entry in entries if "legal" in entry}
+    for folder in sorted(Path("cells").iterdir()):
+        if folder.is_dir():
+            cell = celldesc.load(folder / f"{folder.name}.yaml", folder.name)
+            described = cell.legal.text if cell.legal else None
+            assert copies.get(folder.name) == described, folder.name
+
+
+# ---- probe duration -------------------------------------------------------------
+def edges(delays, slews):
+    return {sense: {"delay": delay, "transition": slew, "energy": 0.0}
+            for sense, delay, slew in zip(("rise", "fall"), delays, slews)}
+
+
+@pytest.mark.parametrize("delays, slews", [((90e-12, 60e-12), (100e-12, 40e-12)),
+                                           ((60e-12, 90e-12), (40e-12, 100e-12))])
+def test_probe_settle_takes_the_slower_edge_in_both_orders(delays, slews):
+    first = {"result": edges(delays, slews), "load": 10e-15}
+    settle = characterise.probe_settle(first, 128e-15)
+    hand = characterise.PROBE_FLOOR + 90e-12 + characterise.PROBE_MARGIN * 100e-12 / 10e-15 * 128e-15
+    assert settle == pytest.approx(hand)
+
+
+def attempts_until(good):
+    """A first run that settles from try GOOD on, counting from 1."""
+    tries = []
+
+    def attempt(settle, number):
+        tries.append(settle)
+        if number + 1 < good:
+            raise characterise.Unsettled("the output rise ends past its window's end")
+        return "settled"
+    return attempt, tries
+
+
+def test_first_run_at_the_last_try_passes():
+    attempt, tries = attempts_until(characterise.DRIVE_TRIES)
+    result, settle = characterise.first_drive(attempt, "A to Y with B=1, load 10 fF")
+    assert result == "settled"
+    assert settle == pytest.approx(characterise.PROBE_FLOOR
+                                   * characterise.DRIVE_GROWTH ** (characterise.DRIVE_TRIES - 1))
+    assert len(tries) == characterise.DRIVE_TRIES
+
+
+def test_first_run_one_try_past_the_limit_fails():
+    attempt, tries = attempts_until(characterise.DRIVE_TRIES + 1)
+    with pytest.raises(characterise.StageError, match="probe, A to Y with B=1, load 10 fF: no whole"):
+        characterise.first_drive(attempt, "A to Y with B=1, load 10 fF")
+    assert len(tries) == characterise.DRIVE_TRIES
+
+
+class StepBench:
+    """Levels and power of a bench, for measures of drawn waveforms."""
+    cell = None
+
+    def level(self, pin):
+        return 1.0
+
+    def power(self, waves):
+        return numpy.zeros_like(waves["time"])
+
+
+def step_waves(end):
+    """A rises at 0.1 ns and falls at 2.1 ns; Y falls and rises, each edge done 80% at END."""
+    time = numpy.linspace(0, 4e-9, 4001)
+    a = numpy.interp(time, [0, 0.1e-9, 0.11e-9, 2.1e-9, 2.11e-9, 4e-9], [0, 0, 1, 1, 0, 0])
+    ramp = 0.9e-9
+    fall = numpy.interp(time, [0.105e-9, 0.105e-9 + ramp], [1, 0])
+    rise = numpy.interp(time, [2.105e-9, 2.105e-9 + ramp], [0, 1])
+    y = numpy.where(time < 2.105e-9, fall, rise)
+    return {"time": time, "A": a, "Y": y}, 0.105e-9 + 0.8 * ramp
+
+
+ARC = {"related": "A", "output": "Y", "type": "combinational", "when": None}
+
+
+def test_edge_ending_just_inside_its_window_passes():
+    waves, end = step_waves(None)
+    windows = [(0.1e-9, True, end + 2e-12), (2.1e-9, False, 4e-9)]
+    found = characterise.measure_edges(StepBench(), ARC, waves, windows, 1e-15)
+    assert found["fall"]["transition"] == pytest.approx(0.6 * 0.9e-9, rel=1e-3)
+
+
+def test_edge_ending_just_past_its_window_fails():
+    waves, end = step_waves(None)
+    windows = [(0.1e-9, True, end - 2e-12), (2.1e-9, False, 4e-9)]
+    with pytest.raises(characterise.Unsettled, match="past its window's end"):
+        characterise.measure_edges(StepBench(), ARC, waves, windows, 1e-15)
+
+
+# ---- errors name the stage, arc and load -----------------------------------------
+def test_output_that_never_falls_names_probe_arc_and_load(tmp_path, capsys):
+    stuck = tmp_path / "switchbuf.spice"
+    stuck.write_text((CASES / "switchbuf.spice").read_text().replace("SDOWN Y    VGND VPWR A ideal_switch\n", ""))
+    assert run_main(tmp_path, stuck) == 1
+    error = capsys.readouterr().err
+    assert "probe, A to Y with no other input, load 10 fF: no whole output edge in 3 runs" in error
+
+
+def test_table_error_names_tables_arc_and_load(tmp_path, capsys, monkeypatch):
+    measure_edges = characterise.measure_edges
+
+    def failing(bench, arc, waves, windows, load):
+        if 0.3e-12 < load < 0.5e-12:
+            raise measure.MeasureError("no fall through 0.9 V after 1e-09 s")
+        return measure_edges(bench, arc, waves, windows, load)
+    monkeypatch.setattr(characterise, "measure_edges", failing)
+    assert run_main(tmp_path, CASES / "switchbuf.spice") == 1
+    error = capsys.readouterr().err
+    assert "tables, A to Y with no other input, load 432 fF, input slew 10 ps: no fall" in error
+
+
+def test_pin_error_names_pins_pin_and_load(tmp_path, capsys, monkeypatch):
+    def failing(bench, pin, base, name):
+        raise spice.SpiceError("ngspice failed in pin.A.0: exit 1")
+    monkeypatch.setattr(characterise, "pin_runs", failing)
+    assert run_main(tmp_path, CASES / "switchbuf.spice") == 1
+    assert "pins, A with no other input, no load: ngspice failed" in capsys.readouterr().err
+
+
+def test_leakage_error_names_leakage_states_and_load(tmp_path, capsys, monkeypatch):
+    def failing(bench, states):
+        raise spice.SpiceError("ngspice failed in leakage: exit 1")
+    monkeypatch.setattr(characterise, "leakage_runs", failing)
+    assert run_main(tmp_path, CASES / "switchbuf.spice") == 1
+    assert "leakage, states !A, A, no load: ngspice failed" in capsys.readouterr().err
+
+
+def test_constraint_error_names_constraints_arc_and_load(tmp_path, monkeypatch):
+    cell = celldesc.load("cells/ivsleep_retdff_1/ivsleep_retdff_1.yaml")
+    corner = spice.load_corner(CORNERS, "tt_025C_1v80")
+    bench = characterise.Bench(cell, "build/spice/ivsleep_retdff_1.spice", corner, tmp_path)
+
+    def failing(name, runs, reltol=1e-4):
+        raise spice.SpiceError(f"ngspice failed in {name}: exit 1")
+    monkeypatch.setattr(bench, "run", failing)
+    case = characterise.constraint_cases(cell, "D", "setup", 1)[0]
+    with pytest.raises(characterise.StageError) as error:
+        characterise.constraint_search(bench, "D", "setup", 1, case, 1.81e-15, "setup.D.rise.0")
+    assert str(error.value).startswith("constraints, D setup rising against CLK with RETN=1 IQ=0, load 1.81 fF: ")
 
 
 # ---- inputs that must fail ---------------------------------------------------
