@@ -42,7 +42,8 @@ Energy                 supply energy of one edge, less the state's leakage,
                        less C V\ :sup:`2` of the load on a rising output
 Leakage                operating point of each legal state; a flip-flop is
                        set by clock pulses and read after 10 us
-Capacitance            input charge over swing at 0.15 ns, rise and fall
+Capacitance            input charge over swing at 0.15 ns, rise and fall,
+                       in a legal state
 Setup and hold         least offset at which the output takes the right
                        value with at most 10% more clock-to-output delay
 =====================  ======================================================
@@ -62,6 +63,29 @@ max_capacitance is found in two steps. The output slew is fitted as straight
 in load between 10 fF and 100 fF, on every arc and side state, and the load
 where the fit reaches 1.5 ns is run once more and scaled by the slew found
 there. The weakest arc sets the output's limit.
+
+Each probe run lasts as long as the cell's own drive needs at its load. A
+first run at 10 fF allows 0.5 ns after each input edge for the output to
+settle; where an output edge does not end inside its window, the run is
+repeated with four times that time, three runs at most. The slowest output
+slew of that run, divided by 10 fF, is taken as the cell's drive in seconds
+a farad. The runs at 100 fF and at the estimated limit then allow 0.5 ns,
+the first run's slowest delay, and four times the drive times the load. A
+two-input NAND with minimum nfets (tests/cases/char/weaknand2.spice,
+0.128 pF) is characterised in this way (doc/hand_checks.rst, section 6).
+Each error of the characteriser names its stage (arcs, probe, tables, pins,
+leakage or constraints), the arc with its related pin, output, condition
+and side state, and the load.
+
+An input's capacitance is taken only in a state that meets the cell's legal
+condition at both levels of the input, and in one where no output moves if
+there is such a state. SSINV_8's A is taken with SLEEP low and SLEEP_B high.
+An input that the legal condition ties to others flips together with the
+fewest of them, and only its own charge is counted: SLEEP and SLEEP_B of
+SSINV_8 flip together, and neither has an internal power table. The legal
+condition is read from the cell description; the ``legal`` of its [[cell]]
+entry in signoff/ivsleep.toml is a copy for signoff, and a test fails where
+the two differ.
 
 A setup or hold is searched separately at each of the nine points of its
 table, by 11 steps of bisection between -1.0 ns and 1.5 ns, so that the

@@ -198,6 +198,59 @@ would read 3.5 pJ. The tests allow 5% on delays and slews (an ideal switch
 flips at the first time step past its threshold), 1% on max_capacitance,
 capacitance and leakage, and 2% of C V\ :sup:`2` on energy.
 
+The second check runs the characteriser on a weak cell on the kit's models,
+tests/cases/char/weaknand2.spice: a two-input NAND whose nfets have the
+kit's least width of 0.42 um and whose pfets are 0.84 um wide, so that the
+falling output through the nfet stack sets its max capacitance. The hand
+figures charge the load alone with the DC current out of Y at full gate
+drive, through the stack for a fall and through A's pfet for a rise, so
+that each time is C times the integral of dV / I, taken by Simpson's rule
+on three currents. The currents come from ``ngspice -b
+tests/cases/char/weaknand2_drive.sp tests/cases/spec/tt_025C_1v80.inc``
+and are given in the following two tables.
+
+==================  ========  ========  ========  ========  ========
+Current out of Y    0.36 V    0.90 V    1.35 V    1.44 V    1.80 V
+==================  ========  ========  ========  ========  ========
+nfet stack          63.8 uA   98.5 uA   104.4 uA  105.3 uA  108.8 uA
+==================  ========  ========  ========  ========  ========
+
+==================  ========  ========  ========  ========  ========
+Current into Y      0 V       0.36 V    0.45 V    0.90 V    1.44 V
+==================  ========  ========  ========  ========  ========
+pfet on A           156.6 uA  144.7 uA  141.5 uA  122.2 uA  68.7 uA
+==================  ========  ========  ========  ========  ========
+
+A toggles with B low, so Y stays high. Its hand capacitance is the pfet's
+gate over its channel from \|vth0\| to vdd (0.77 fF: oxide of 4.23 nm,
+0.84 um by 0.156 um, vth0 of -0.504 V) with the overlap and fringe of both
+devices on both sides (0.12 fF on the pfet, 0.21 fF on the nfet), from the
+tt bins of the kit's models for the two sizes. The nfet's source follows A
+and forms no channel.
+
+The following table compares the figures of ``python -m
+ivsleep.characterise --cell weaknand2 --netlist
+tests/cases/char/weaknand2.spice --describe tests/cases/char/weaknand2.yaml
+--corner tt_025C_1v80 -j 2`` at input slew 10 ps and the largest load
+(0.128 pF), arc A to Y.
+
+======================  ==============  ====================  ==========
+Figure                  Characteriser   Hand                  Difference
+======================  ==============  ====================  ==========
+max_capacitance         0.128 pF        0.1267 pF             +1.0 %
+cell_fall               1130.5 ps       1107.3 ps             +2.1 %
+fall_transition         1497.6 ps       1515.5 ps             -1.2 %
+cell_rise               839.3 ps        822.4 ps              +2.1 %
+rise_transition         1238.1 ps       1248.9 ps             -0.9 %
+A capacitance           1.208 fF        1.101 fF              +9.7 %
+======================  ==============  ====================  ==========
+
+The hand figures leave out the input ramp and the cell's own drain
+capacitance, which lengthen the delays, and the charge under the nfet's
+gate. The tests allow 5% on
+max_capacitance, 10% on delays and slews and 20% on the capacitance, so a
+factor of 2 fails each of them. The whole run takes about 4 s on one core.
+
 The max capacitance of the library's cells is checked by the table itself.
 Its last load was simulated again at every input slew, so at 0.15 ns the
 slowest slew there must be 1.5 ns. The following table gives the slowest
