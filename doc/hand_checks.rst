@@ -249,7 +249,8 @@ The hand figures leave out the input ramp and the cell's own drain
 capacitance, which lengthen the delays, and the charge under the nfet's
 gate. The tests allow 5% on
 max_capacitance, 10% on delays and slews and 20% on the capacitance, so a
-factor of 2 fails each of them. The whole run takes about 4 s on one core.
+factor of 2 fails each of them. The whole run took 6.2 s on one core and
+3.0 s on two.
 
 The max capacitance of the library's cells is checked by the table itself.
 Its last load was simulated again at every input slew, so at 0.15 ns the

@@ -251,8 +251,8 @@ class StepBench:
         return numpy.zeros_like(waves["time"])
 
 
-def step_waves(end):
-    """A rises at 0.1 ns and falls at 2.1 ns; Y falls and rises, each edge done 80% at END."""
+def step_waves():
+    """A rises at 0.1 ns and falls at 2.1 ns, Y inverts it in 0.9 ns ramps; and when Y's fall ends at 20%."""
     time = numpy.linspace(0, 4e-9, 4001)
     a = numpy.interp(time, [0, 0.1e-9, 0.11e-9, 2.1e-9, 2.11e-9, 4e-9], [0, 0, 1, 1, 0, 0])
     ramp = 0.9e-9
@@ -266,14 +266,14 @@ ARC = {"related": "A", "output": "Y", "type": "combinational", "when": None}
 
 
 def test_edge_ending_just_inside_its_window_passes():
-    waves, end = step_waves(None)
+    waves, end = step_waves()
     windows = [(0.1e-9, True, end + 2e-12), (2.1e-9, False, 4e-9)]
     found = characterise.measure_edges(StepBench(), ARC, waves, windows, 1e-15)
     assert found["fall"]["transition"] == pytest.approx(0.6 * 0.9e-9, rel=1e-3)
 
 
 def test_edge_ending_just_past_its_window_fails():
-    waves, end = step_waves(None)
+    waves, end = step_waves()
     windows = [(0.1e-9, True, end - 2e-12), (2.1e-9, False, 4e-9)]
     with pytest.raises(characterise.Unsettled, match="past its window's end"):
         characterise.measure_edges(StepBench(), ARC, waves, windows, 1e-15)
