@@ -173,7 +173,8 @@ and the kit's sky130_fd_sc_hd Liberty of the same corner, and sets each cell
 beside its nearest kit cell at an input slew of 0.15 ns. Delay and slew are
 the slower edge, energy the mean of the rising and falling edge, and input
 capacitance that of the arc's input. SSINV_8 is read in its active mode. Both
-tables were read from lib/ at the commit that added this section.
+tables were read from lib/ at the commit that took input capacitance in
+legal states.
 
 The following table gives tt_025C_1v80.
 
@@ -182,7 +183,7 @@ Cell              Load fF  Area um2  Delay ps  Slew ps  Energy fJ  Leakage nW  I
 ================  =======  ========  ========  =======  =========  ==========  ========
 ivsleep_aobuf_8   50       15.01     166.2     63.2     55.4       2.69        4.79
 hd buf_8          50       15.01     193.4     91.6     54.2       0.00742     7.01
-ivsleep_ssinv_8   50       22.52     184.1     171.1    10.9       1.34        17.27
+ivsleep_ssinv_8   50       22.52     184.1     171.1    10.9       1.34        17.30
 hd inv_8          50       11.26     132.9     93.5     16.9       0.00605     17.65
 ivsleep_retdff_1  5        137.63    425.7     82.2     99.6       3.69        2.82
 hd dfxtp_1        5        20.02     351.6     61.2     19.0       0.00844     1.79
@@ -195,9 +196,9 @@ Cell              Load fF  Area um2  Delay ps  Slew ps  Energy fJ  Leakage nW  I
 ================  =======  ========  ========  =======  =========  ==========  ========
 ivsleep_aobuf_8   50       15.01     210.9     81.0     44.2       12.6        4.72
 hd buf_8          50       15.01     297.0     143.7    45.6       12.2        6.86
-ivsleep_ssinv_8   50       22.52     226.5     223.1    8.9        6.28        16.99
+ivsleep_ssinv_8   50       22.52     226.5     223.1    8.9        6.28        17.05
 hd inv_8          50       11.26     179.6     135.6    14.8       9.55        17.61
-ivsleep_retdff_1  5        137.63    628.7     113.1    79.8       20.1        2.79
+ivsleep_retdff_1  5        137.63    628.6     113.0    79.8       20.1        2.79
 hd dfxtp_1        5        20.02     686.0     100.9    16.1       14.7        1.66
 ================  =======  ========  ========  =======  =========  ==========  ========
 
@@ -212,8 +213,8 @@ cell_leakage_power. The cycle energy is that of one clock cycle in which D
 toggles, so that Q moves once: the mean of Q's rise_power and fall_power
 related to CLK, plus CLK's fall_power for the falling clock edge, which
 never moves Q, plus the mean of D's rise_power and fall_power for one D
-edge. The flip-flop tables were read from lib/ at the commit that added
-them.
+edge. The flip-flop tables were read from lib/ at the same commit as the
+tables above.
 
 The following table gives the flip-flops at tt_025C_1v80.
 
@@ -229,7 +230,7 @@ The following table gives the flip-flops at ss_100C_1v60.
 ================  =======  ========  ===========  ==========  ========  ==========
 Cell              Load fF  Area um2  CLK to Q ps  D setup ps  Cycle fJ  Leakage nW
 ================  =======  ========  ===========  ==========  ========  ==========
-ivsleep_retdff_1  5        137.63    628.7        98.6        141.8     20.1
+ivsleep_retdff_1  5        137.63    628.6        98.6        141.8     20.1
 hd dfxtp_1        5        20.02     686.0        280.6       34.8      14.7
 ================  =======  ========  ===========  ==========  ========  ==========
 
