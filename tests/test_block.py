@@ -175,38 +175,34 @@ def test_flow_without_a_lef_fails_clearly(tmp_path):
     assert "flow: no LEF for cell ivsleep_ssinv_8" in result.stdout + result.stderr
 
 
-def test_flow_stops_on_a_split_vpwr(tmp_path):
+def planted_run(tmp_path, name):
+    """The flow on a copy with one of tests/faults applied."""
     copy = flow_copy(tmp_path)
-    patch = ROOT / "tests" / "faults" / "block_vpwr_split.patch"
+    patch = ROOT / "tests" / "faults" / name
     subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=copy, check=True, capture_output=True)
     result = run_flow(copy)
     assert result.returncode != 0
-    assert "flow: supply net VPWR is not one piece" in result.stdout + result.stderr
-    assert "block route" not in result.stdout
+    return result.stdout, result.stdout + result.stderr
+
+
+def test_flow_stops_on_a_split_vpwr(tmp_path):
+    stdout, log = planted_run(tmp_path, "block_vpwr_split.patch")
+    assert "flow: supply net VPWR is not one piece" in log
+    assert "block route" not in stdout
 
 
 def test_flow_stops_on_the_kit_platform_connections(tmp_path):
-    copy = flow_copy(tmp_path)
-    patch = ROOT / "tests" / "faults" / "block_sky130hd_connections.patch"
-    subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=copy, check=True, capture_output=True)
-    result = run_flow(copy)
-    log = result.stdout + result.stderr
-    assert result.returncode != 0
+    stdout, log = planted_run(tmp_path, "block_sky130hd_connections.patch")
     assert "VPWR and VDD on one net (VDD)" in log
     assert "KVDD is on no net" in log
-    assert "block grid" not in result.stdout
+    assert "block grid" not in stdout
 
 
 def test_flow_stops_on_vpwr_tied_to_kvdd(tmp_path):
-    copy = flow_copy(tmp_path)
-    patch = ROOT / "tests" / "faults" / "block_vpwr_on_kvdd.patch"
-    subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=copy, check=True, capture_output=True)
-    result = run_flow(copy)
-    log = result.stdout + result.stderr
-    assert result.returncode != 0
+    stdout, log = planted_run(tmp_path, "block_vpwr_on_kvdd.patch")
     assert "VPWR and KVDD on one net (KVDD)" in log
     assert "VPWR and VDD" not in log
-    assert "block grid" not in result.stdout
+    assert "block grid" not in stdout
 
 
 # ---- the block that make block built -----------------------------
