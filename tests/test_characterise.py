@@ -24,14 +24,19 @@ VDD = 1.8
 
 
 # ---- the ideal switch buffer -----------------------------------------------
-@pytest.fixture(scope="module")
-def switchbuf(tmp_path_factory):
-    out = tmp_path_factory.mktemp("switchbuf") / "switchbuf.json"
-    code = characterise.main(["--cell", "switchbuf", "--netlist", str(CASES / "switchbuf.spice"),
-                              "--describe", str(CASES / "switchbuf.yaml"),
+def characterised(factory, cell):
+    """Figures of a test cell in tests/cases/char at tt."""
+    out = factory.mktemp(cell) / f"{cell}.json"
+    code = characterise.main(["--cell", cell, "--netlist", str(CASES / f"{cell}.spice"),
+                              "--describe", str(CASES / f"{cell}.yaml"),
                               "--corner", "tt_025C_1v80", "--out", str(out), "-j", "2"])
     assert code == 0
     return json.loads(out.read_text())
+
+
+@pytest.fixture(scope="module")
+def switchbuf(tmp_path_factory):
+    return characterised(tmp_path_factory, "switchbuf")
 
 
 def test_max_capacitance_is_max_transition_over_r_ln4(switchbuf):
@@ -96,12 +101,7 @@ def test_drive_deck_prints_the_hand_currents():
 
 @pytest.fixture(scope="module")
 def weaknand(tmp_path_factory):
-    out = tmp_path_factory.mktemp("weaknand2") / "weaknand2.json"
-    code = characterise.main(["--cell", "weaknand2", "--netlist", str(CASES / "weaknand2.spice"),
-                              "--describe", str(CASES / "weaknand2.yaml"),
-                              "--corner", "tt_025C_1v80", "--out", str(out), "-j", "2"])
-    assert code == 0
-    return json.loads(out.read_text())
+    return characterised(tmp_path_factory, "weaknand2")
 
 
 def test_weak_nand_max_capacitance_is_max_transition_through_the_stack(weaknand):
