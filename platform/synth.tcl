@@ -78,16 +78,12 @@ yosys read_liberty -lib $liberty
 yosys read_liberty -lib $kit
 
 # Cells the recipe places
-foreach {cell pins} [list $flop {i:CLK i:D i:RETN o:Q}] {
+foreach {file cell pins} [list $liberty $flop {i:CLK i:D i:RETN o:Q} \
+                             $kit sky130_fd_sc_hd__conb_1 {o:HI o:LO} \
+                             $kit sky130_fd_sc_hd__buf_2 {i:A o:X}] {
     foreach pin $pins {
         lassign [split $pin :] kind name
-        if {![has_pin $cell $kind $name]} { fail "$liberty has no $cell with pin $name" }
-    }
-}
-foreach {cell pins} {sky130_fd_sc_hd__conb_1 {o:HI o:LO} sky130_fd_sc_hd__buf_2 {i:A o:X}} {
-    foreach pin $pins {
-        lassign [split $pin :] kind name
-        if {![has_pin $cell $kind $name]} { fail "$kit has no $cell with pin $name" }
+        if {![has_pin $cell $kind $name]} { fail "$file has no $cell with pin $name" }
     }
 }
 
