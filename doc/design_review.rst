@@ -593,3 +593,34 @@ given in the following table.
      - Not built. ``make corners`` is held open by the pending row
        library:corner:ff_n40C_1v95, and the next-release corners by
        library:corner:n40C and library:corner:125C.
+
+6. Fourth review: RETDFF_1 at the kit's density
+-----------------------------------------------
+
+The plan's fourth review gave finding V2 on RETDFF_1. The following table
+gives it with the run that covers it here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 26 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V2
+     - RETDFF_1 redrawn at 36 to 40 sites with today's wiring per site
+       still misses D setup and RETN setup at ss.
+     - serious
+     - Each floor plan is judged by simulation with its wiring before it
+       is drawn, and the circuit changes first where wiring alone cannot
+       close a row.
+     - doc/retdff_floorplan.rst: with no wiring the 55-site cell's
+       junctions alone give 71.9 ps of D setup against 60 ps; the 42-site
+       plan with the circuit changes gives 91.0 ps, 92.4 ps and 768.8 ps
+       on its extracted cell. The rows retdff_1_d_setup, retdff_1_retn_setup
+       and retdff_1_retn_hold stay in signoff/pending.
+
+RETN falling while CLK is high is described in doc/retn_early_return.rst.
+
