@@ -253,7 +253,7 @@ proc near_tracks {mcons others} {
 proc step {i} {
     global lanes info space
     lassign [lindex $lanes $i] slot kind devices broken
-    lassign [lindex $lanes [expr {$i - 1}]] before - devices_before
+    set before [lindex $lanes [expr {$i - 1}] 0]
     if {$broken} {
         return $space(gap)
     }
@@ -635,19 +635,12 @@ if {[info exists env(NETS)]} {
         lassign [lindex $lanes $i] slot kind
         lassign $slot - pnet nnet
         set ranges [lindex $info $i 0]
-        set nets [expr {$kind eq "g" ? [list $pnet $nnet] : [list $pnet $nnet]}]
         foreach range $ranges {
             lassign $range low high
-            # a node's li1 belongs to the side it starts from
+            # li1 belongs to the side it starts from
             set net [expr {$low > 2.72 ? $pnet : $nnet}]
-            if {$kind eq "n" && $pnet eq $nnet} {
-                set net $pnet
-            }
-            if {$kind eq "g"} {
-                set net [expr {$low > 2.72 ? $pnet : $nnet}]
-                if {$net eq "-"} {
-                    set net [expr {$pnet eq "-" ? $nnet : $pnet}]
-                }
+            if {$net eq "-"} {
+                set net [expr {$pnet eq "-" ? $nnet : $pnet}]
             }
             if {$net ni {VPWR VGND KVDD x - ""}} {
                 add $net li1 [expr {$high - $low}]
