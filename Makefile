@@ -6,6 +6,7 @@
 # make block    places and routes the power-gated block into build/block
 # make check    views, extraction, Liberty, block, tests and the whole sign-off run
 # make update   copies the built views over the committed ones
+# make kit      extracts and characterises the kit's flops into build/kit
 
 CELLS   := ivsleep_tap ivsleep_header_8 ivsleep_headerhvt_8 ivsleep_ssinv_8 ivsleep_aobuf_8 \
            ivsleep_retdff_1 ivsleep_discharge_1 ivsleep_fill_1 ivsleep_fill_4
@@ -20,8 +21,12 @@ LYP     := $(FLOW_HOME)/platforms/sky130hd/sky130hd.lyp
 CORNERS := tt_025C_1v80 ss_100C_1v60
 TYPICAL := tt_025C_1v80
 JOBS    ?= $(shell nproc)
+KIT     := sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__sdfbbp_1
+KIT_LEF := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef
+KIT_RUN := magic -dnull -noconsole -rcfile $(CURDIR)/tech/ivsleep.magicrc
 
-.PHONY: all views setup template mag gds lef spice extract lib block block-flow test signoff check cycle-times update clean
+.PHONY: all views setup template mag gds lef spice extract lib kit kit-update block block-flow test signoff check \
+        cycle-times update clean
 
 all: setup views
 
@@ -85,6 +90,44 @@ lib:
 	done
 	$(PYTHON) -m ivsleep.verilog build/lib/ivsleep__$(TYPICAL).lib --descriptions 'cells/{cell}/{cell}.yaml' \
 	    --out build/verilog
+
+# ---- kit flops ---------------------------------------------------
+# The kit's flops, extracted as the library's cells are and run through
+# the same characteriser, for section 6 of doc/characterisation.rst.
+# Outside make check; kit-update copies the Liberty files into kit/.
+# sdfbbp_1 needs up to 0.96 ns of D setup at ss by the kit's Liberty, so
+# D moves 2 ns before each clock edge instead of the default 0.5 ns. With
+# 1.5 ns on D its hold there lies below the default search's -1 ns, so the
+# search spans 6 ns, in steps of 2.9 ps against 1.2 ps.
+KIT_LEAD   := 2e-9
+KIT_SEARCH := --search-low=-3e-9 --search-high=3e-9
+
+kit:
+	@rm -rf build/kit
+	@for cell in $(KIT); do \
+	    mkdir -p build/kit/magic/$$cell build/kit/extracted; \
+	    (cd build/kit/magic/$$cell && CELL=$$cell $(KIT_RUN) $(CURDIR)/kit/extract.tcl \
+	        > extract.log 2>&1) || exit 1; \
+	    grep -q '^EXTRACTED' build/kit/magic/$$cell/extract.log && test -s build/kit/magic/$$cell/$$cell.spice \
+	        || { echo "kit: no netlist of $$cell, see build/kit/magic/$$cell/extract.log"; exit 1; }; \
+	    cp build/kit/magic/$$cell/$$cell.spice build/kit/extracted/$$cell.spice; \
+	done
+	@for corner in $(CORNERS); do \
+	    for cell in $(KIT); do \
+	        $(PYTHON) -m ivsleep.characterise --cell $$cell --netlist build/kit/extracted/$$cell.spice \
+	            --describe kit/$$cell.yaml --corner $$corner --out build/kit/char/$$corner/$$cell.json \
+	            --lead $(KIT_LEAD) $(KIT_SEARCH) -j $(JOBS) || exit 1; \
+	    done; \
+	    $(PYTHON) -m ivsleep.liberty --origin kit --corner $$corner --cells $(subst $(space),$(comma),$(KIT)) \
+	        --results 'build/kit/char/{corner}/{cell}.json' --describe 'kit/{cell}.yaml' --lef $(KIT_LEF) \
+	        --out build/kit/kit_flops__$$corner.lib || exit 1; \
+	done
+
+kit-update:
+	@for corner in $(CORNERS); do \
+	    test -s build/kit/kit_flops__$$corner.lib || { echo "kit-update: run make kit first"; exit 1; }; \
+	    cp build/kit/kit_flops__$$corner.lib kit/; \
+	done
 
 # ---- block -------------------------------------------------------
 # Netlist, place and route, GDS from the cells' own layouts, figures

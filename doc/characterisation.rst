@@ -285,12 +285,31 @@ The pulse width searches add four searches of 13 sessions each to
 RETDFF_1. ``make lib JOBS=4``, on a machine shared with two other runs,
 then took 151.3 s for RETDFF_1 at tt and 139.9 s at ss.
 
+``make kit`` (section 6) is not part of ``make check``. ``/usr/bin/time
+make kit JOBS=8``, on a machine shared with other runs, took 119 s and
+611 s of user and system time, or 10.2 core-minutes, against the 3
+core-minutes that a CI addition may take. The characteriser's own times are
+given in the following table.
+
+==========  ============  ============
+Cell        tt_025C_1v80  ss_100C_1v60
+==========  ============  ============
+dfxtp_1     20.3 s        21.6 s
+sdfbbp_1    38.7 s        34.4 s
+==========  ============  ============
+
+``make check`` instead runs the clocked energy deck of both kit flops
+against the committed kit/ Liberty (doc/hand_checks.rst, section 6), which
+takes about 12 s on one core with their extraction.
+
 6. Beside the kit's cells
 -------------------------
 
 ``python -m ivsleep.kitcompare --corner CORNER`` reads the committed Liberty
 and the kit's sky130_fd_sc_hd Liberty of the same corner, and sets each cell
-beside its nearest kit cell at an input slew of 0.15 ns. Delay and slew are
+beside its nearest kit cell at an input slew of 0.15 ns. The flip-flop table
+takes its kit rows from this project's own runs of the kit's flops instead
+(below). Delay and slew are
 the slower edge, energy the mean of the rising and falling edge, and input
 capacitance that of the arc's input. SSINV_8 is read in its active mode. Both
 tables were read from lib/ at the commit that took input capacitance in
@@ -327,43 +346,94 @@ of its input capacitance. SSINV_8 pays twice the area of inv_8 and 39% more
 delay at tt for its sleep devices.
 
 The flip-flops are printed in a second table, at 0.15 ns on CLK and D and
-5 fF on Q. CLK to Q is the slower edge, D setup the larger of the rise and
-fall constraints of the setup_rising table, and leakage the Liberty's
+5 fF on Q. Its kit rows are not read from the kit's Liberty. ``make kit``
+extracts sky130_fd_sc_hd__dfxtp_1 and sky130_fd_sc_hd__sdfbbp_1 from the
+kit's .mag files with kit/extract.tcl, which holds the Magic settings of
+``signoff extract`` (capacitance only), and runs both through the
+characteriser with the descriptions in kit/. ``make kit-update`` copies the
+two Liberty files that it writes into kit/, and kitcompare reads them
+through its ``--flops`` option (default kit/kit_flops__CORNER.lib). The
+extracted netlists hold 24 and 48 transistors and 11.54 fF and 22.50 fF of
+capacitance, the same as ``signoff extract signoff/ivsleep.toml
+sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__sdfbbp_1 --to DIR`` gives.
+
+The kit's flops are run under the conditions given in the following table.
+
+=====================  ======================================================
+Item                   Condition
+=====================  ======================================================
+dfxtp_1                CLK, D and Q; VPB at vdd and VNB at 0 V
+sdfbbp_1               as dfxtp_1, with SCE and SCD tied to VGND, SET_B and
+                       RESET_B tied to VPWR, and Q_N open
+Data lead              D settles 2 ns before every clock edge that loads the
+                       flop or is measured (``--lead 2e-9``), against 0.5 ns
+                       for the library's cells
+Constraint search      -3 ns to 3 ns (``--search-low``, ``--search-high``),
+                       so a result lies within 2.9 ps above its boundary
+=====================  ======================================================
+
+A description's ``tied`` entry wires each named pin to the node of a supply
+in every session, and its ``open`` entry leaves an output without a load or
+a source. The longer lead and search are needed by sdfbbp_1 at ss, whose D
+setup reaches 0.96 ns in the kit's Liberty. With 0.5 ns of lead its Q did
+not fall in a table run at ss, and with the default search its hold of a
+falling D at 1.5 ns on D lay below -1 ns.
+
+CLK to Q is the slower edge, D setup the larger of the rise and fall
+constraints of the setup_rising table, and leakage the Liberty's
 cell_leakage_power. The cycle energy is that of one clock cycle in which D
 toggles, so that Q moves once: the mean of Q's rise_power and fall_power
 related to CLK, plus CLK's fall_power for the falling clock edge, which
 never moves Q, plus the mean of D's rise_power and fall_power for one D
-edge. The flip-flop tables were read from lib/ at the same commit as the
-tables above.
+edge. Sites per device is the width of the cell's LEF macro in 0.46 um
+sites over the transistors of its netlist. The kit's cells are counted in
+the kit's LEF and SPICE netlist, RETDFF_1 in lef/ and in the netlist of
+``signoff extract`` (55 sites, 54 transistors).
+
+Each table is printed by ``python -m ivsleep.kitcompare --corner CORNER
+--table flops``. RETDFF_1's row is read from lib/ at ef674ae, and the kit
+rows from kit/ as ``make kit JOBS=8`` wrote them on the commit that added
+them.
 
 The following table gives the flip-flops at tt_025C_1v80.
 
-================  =======  ========  ===========  ==========  ========  ==========
-Cell              Load fF  Area um2  CLK to Q ps  D setup ps  Cycle fJ  Leakage nW
-================  =======  ========  ===========  ==========  ========  ==========
-ivsleep_retdff_1  5        137.63    425.7        80.3        177.9     3.69
-hd dfxtp_1        5        20.02     351.6        131.9       43.9      0.00844
-================  =======  ========  ===========  ==========  ========  ==========
+================  =======  ========  ===========  ==========  ========  ==========  ================
+Cell              Load fF  Area um2  CLK to Q ps  D setup ps  Cycle fJ  Leakage nW  Sites per device
+================  =======  ========  ===========  ==========  ========  ==========  ================
+ivsleep_retdff_1  5        137.63    425.7        80.3        177.9     3.69        1.019
+hd dfxtp_1        5        20.02     359.4        134.8       77.6      0.065       0.667
+hd sdfbbp_1       5        38.79     600.3        424.8       100.8     0.103       0.646
+================  =======  ========  ===========  ==========  ========  ==========  ================
 
 The following table gives the flip-flops at ss_100C_1v60.
 
-================  =======  ========  ===========  ==========  ========  ==========
-Cell              Load fF  Area um2  CLK to Q ps  D setup ps  Cycle fJ  Leakage nW
-================  =======  ========  ===========  ==========  ========  ==========
-ivsleep_retdff_1  5        137.63    628.6        98.6        141.8     20.1
-hd dfxtp_1        5        20.02     686.0        280.6       34.8      14.7
-================  =======  ========  ===========  ==========  ========  ==========
+================  =======  ========  ===========  ==========  ========  ==========  ================
+Cell              Load fF  Area um2  CLK to Q ps  D setup ps  Cycle fJ  Leakage nW  Sites per device
+================  =======  ========  ===========  ==========  ========  ==========  ================
+ivsleep_retdff_1  5        137.63    628.6        98.6        141.8     20.1        1.019
+hd dfxtp_1        5        20.02     579.2        213.9       61.8      0.0655      0.667
+hd sdfbbp_1       5        38.79     969.6        788.1       78.5      0.115       0.646
+================  =======  ========  ===========  ==========  ========  ==========  ================
 
-The sum takes Q's tables to hold the whole clock edge that moves Q, as the
-characteriser writes them (section 2). The kit's Liberty does not say so,
-and its Q fall_power at tt (12.5 fJ) lies below the rise_power of its CLK
-pin on an edge that moves nothing (17.5 fJ). If its Q tables hold only the
-energy beyond the clock pin's, a cycle of dfxtp_1 takes 17.5 fJ more at tt
-(61.4 fJ) and 13.7 fJ more at ss (48.5 fJ).
+The kit's own Liberty gives dfxtp_1 a cycle of 43.9 fJ at tt and 34.8 fJ
+at ss, and sdfbbp_1 30.5 fJ and 21.6 fJ, against 77.6 fJ, 61.8 fJ,
+100.8 fJ and 78.5 fJ here. A clocked run of both extracted flops
+(doc/hand_checks.rst, section 6) agrees with the figures here within 3%.
+The kit's Liberty gives dfxtp_1 a CLK to Q of 351.6 ps at tt and 686.0 ps
+at ss, and a D setup of 131.9 ps and 280.6 ps.
+
+The kit flops' leakage is almost the same at tt and ss, where the kit's
+Liberty gives dfxtp_1 0.0084 nW and 14.7 nW. It lies near the floor that
+ngspice's default gmin of 1e-12 S sets across every junction.
+tests/cases/study/kitflop_leak.sp solves dfxtp_1 with CLK and D low at
+that gmin and at 1e-15 S. It gave 0.056 nW and 0.012 nW at tt and
+0.061 nW and 0.026 nW at ss, so this column does not rank the kit's flops.
+RETDFF_1's 3.69 nW at tt lies far above the floor.
 
 RETDFF_1, on the 16-track row and with its balloon latch, RETQ latch and
-restore driver, takes almost seven times the area of dfxtp_1, five times the
-energy of a clock edge that moves Q, and four times the energy of a cycle
-(three times if the kit's Q tables leave out the clock pin's share). It is
-slower than dfxtp_1 at tt and faster at ss, and its D setup is 61% of
-dfxtp_1's at tt and 35% at ss.
+restore driver, takes almost seven times the area of dfxtp_1 and 3.5 times
+that of sdfbbp_1. It takes 1.5 to 1.6 times the sites per transistor of
+the kit's flops, on a row twice their height. Its cycle takes 2.3 times the energy of
+dfxtp_1's at tt and 1.8 times that of sdfbbp_1. It is 18% slower than
+dfxtp_1 from CLK to Q at tt and 8.5% slower at ss, and its D setup is 60%
+of dfxtp_1's at tt and 46% at ss.

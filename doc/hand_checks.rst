@@ -326,6 +326,35 @@ tests/test_liberty_views.py runs the deck at tt on every ``make check`` and
 allows 10%, so a factor of 2 fails, and so does a sum that leaves out the D
 edge (16% at tt) or the falling clock edge (28%).
 
+The kit's flops in the same table (kit/kit_flops__CORNER.lib, written by
+``make kit``) are checked in the same way. tests/cases/char/kitflop_energy.sp
+clocks the extracted dfxtp_1 and sdfbbp_1 side by side, each on its own VPWR
+and VPB sources, with the clock, data, load and measured cycles of
+retdff_energy.sp and the tied pins of kit/sky130_fd_sc_hd__sdfbbp_1.yaml. Q
+is read 1 ns before each cycle ends, since sdfbbp_1 takes about 1 ns from
+CLK to Q at ss. It was run from the project's root as ``ngspice -b
+tests/cases/char/kitflop_energy.sp tests/cases/spec/tt_025C_1v80.inc`` after
+``make kit``, and with ss_100C_1v60.inc in its place. The following table
+sets it beside ``python -m ivsleep.kitcompare``, per cycle.
+
+==========================  ===========  ===========  ===========  ===========
+Figure                      tt dfxtp_1   tt sdfbbp_1  ss dfxtp_1   ss sdfbbp_1
+==========================  ===========  ===========  ===========  ===========
+VPWR                        86.05 fJ     109.53 fJ    68.59 fJ     87.24 fJ
+VPB                         0.00 fJ      -0.01 fJ     -0.01 fJ     -0.02 fJ
+Static power                less 0.00    less 0.00    less 0.00    less 0.00
+Load, half C V\ :sup:`2`    less 8.10    less 8.10    less 6.40    less 6.40
+Clocked run                 77.95 fJ     101.42 fJ    62.18 fJ     80.82 fJ
+kitcompare                  77.61 fJ     100.82 fJ    61.84 fJ     78.55 fJ
+Difference                  +0.45 %      +0.59 %      +0.55 %      +2.89 %
+==========================  ===========  ===========  ===========  ===========
+
+Q takes D in each of the four cycles of both flops at both corners. The kit's
+own Liberty sums to 43.9 fJ for dfxtp_1 at tt, so the clocked run is 1.78
+times the kit's figure. The test in tests/test_liberty_views.py extracts
+both cells afresh with kit/extract.tcl, runs the deck at tt on every ``make
+check`` and allows 10% on each flop, so a factor of 2 fails.
+
 7. Power cycle against the rail's own figures
 ---------------------------------------------
 

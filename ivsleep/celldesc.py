@@ -14,7 +14,7 @@ KINDS = ("logic", "flop", "switch", "pulldown", "physical")
 PG_TYPES = ("primary_power", "primary_ground", "backup_power", "backup_ground",
             "internal_power", "internal_ground", "nwell", "pwell")
 KEYS = {"kind", "pg_pins", "inputs", "outputs", "legal", "when", "ff", "retention",
-        "switch", "pulldown", "always_on"}
+        "switch", "pulldown", "always_on", "tied", "open"}
 
 
 class DescriptionError(ValueError):
@@ -42,6 +42,8 @@ class Cell:
     switch: dict = None
     pulldown: dict = None
     always_on: bool = False
+    tied: dict = field(default_factory=dict)
+    open: list = field(default_factory=list)
 
     # ---- pin groups ------------------------------------------------
     @property
@@ -129,8 +131,21 @@ def load(path, name=None):
             raise DescriptionError(f"{name}: output {pin} needs a function and a pg pin as power")
         outputs.append(Output(pin, _function(spec["function"], f"{name}/{pin}"), spec["power"]))
 
+    # ---- pins held at a rail or left open ---------------------------
+    tied = tree.get("tied") or {}
+    if not isinstance(tied, dict) or any(not isinstance(pin, str) or rail not in pg_pins
+                                         for pin, rail in tied.items()):
+        raise DescriptionError(f"{name}: tied must map each pin to a pg pin")
+    left = tree.get("open") or []
+    if not isinstance(left, list) or any(not isinstance(pin, str) for pin in left):
+        raise DescriptionError(f"{name}: open must list pin names")
+    named = set(pg_pins) | set(inputs) | {output.name for output in outputs}
+    twice = (set(tied) & named) | (set(left) & (named | set(tied)))
+    if twice:
+        raise DescriptionError(f"{name}: pin {', '.join(sorted(twice))} is described twice")
+
     cell = Cell(name, kind, dict(pg_pins), dict(inputs), outputs,
-                always_on=bool(tree.get("always_on", False)))
+                always_on=bool(tree.get("always_on", False)), tied=dict(tied), open=list(left))
     if "legal" in tree:
         cell.legal = _function(tree["legal"], f"{name}/legal")
     cell.when = [_function(text, f"{name}/when") for text in tree.get("when") or []]
@@ -196,7 +211,8 @@ def load(path, name=None):
 
 def check_ports(cell, ports):
     """Fail unless the netlist's subckt ports are exactly the described pins."""
-    described = set(cell.pg_pins) | set(cell.inputs) | {o.name for o in cell.outputs}
+    described = (set(cell.pg_pins) | set(cell.inputs) | {o.name for o in cell.outputs}
+                 | set(cell.tied) | set(cell.open))
     missing = described - set(ports)
     if missing:
         raise DescriptionError(f"{cell.name}: the netlist has no pin {', '.join(sorted(missing))}")

@@ -40,6 +40,7 @@ PULSE_SPAN        = 2e-9        # pulse widths searched above the clock's own ra
 PULSE_LEAD        = 1e-9        # D settled before a pulse's first edge
 PULSE_SETTLE      = 2e-9        # run after a pulse's last edge, beyond the clock to output
 FOLLOW_SETTLE     = 1.5e-9      # run after the falling clock of a retention pin's trial
+DATA_LEAD         = 0.5e-9      # data settled before a clock edge that loads or is measured
 
 
 class CharacteriseError(RuntimeError):
@@ -112,8 +113,10 @@ def step_for(*ramps):
 class Bench:
     """One cell at one corner: its levels, session set-up and run folders."""
 
-    def __init__(self, cell, netlist, corner, work):
+    def __init__(self, cell, netlist, corner, work, lead=DATA_LEAD, search=SEARCH):
         self.cell = cell
+        self.lead = lead
+        self.search = search
         self.corner = corner
         self.work = Path(work)
         self.netlist = netlist
@@ -130,7 +133,9 @@ class Bench:
         return self.cell.pin_level(pin, self.vdd, self.corner.params)
 
     def session(self, reltol, supplies=None):
-        return spice.Session(self.cell.name, self.ports, self.netlist, self.corner,
+        # a tied pin is wired to its rail's node, an open one to a node of its own
+        connections = [self.cell.tied.get(port, port) for port in self.ports]
+        return spice.Session(self.cell.name, connections, self.netlist, self.corner,
                              self.supplies if supplies is None else supplies,
                              self.inputs, self.outputs, reltol, list(self.balloon))
 
@@ -180,18 +185,20 @@ def holder(cell, target, state):
     return best[1]
 
 
-def reach(cell, state, values, start):
+def reach(cell, state, values, start, lead=DATA_LEAD):
     """Edges from START that leave a flop holding STATE under input VALUES.
 
-    The flop is loaded by a clock pulse, then the inputs move to VALUES
-    through inputs that keep STATE. Returns the edges and the time when
-    VALUES are all applied.
+    The flop is loaded by a clock pulse LEAD after its data, then the
+    inputs move to VALUES through inputs that keep STATE. Returns the
+    edges and the time when VALUES are all applied.
     """
     clk = cell.clock
+    # added last, so that the default lead gives the same times to the last bit
+    shift = lead - DATA_LEAD
     edges = [(start, pin, value, FAST) for pin, value in loader(cell, state).items()]
-    edges += [(start, clk, 0, FAST), (start + 0.5e-9, clk, 1, FAST), (start + 1.5e-9, clk, 0, FAST)]
-    edges += [(start + 2e-9, pin, value, FAST) for pin, value in holder(cell, values, state).items()]
-    now = start + 2.5e-9
+    edges += [(start, clk, 0, FAST), (start + 0.5e-9 + shift, clk, 1, FAST), (start + 1.5e-9 + shift, clk, 0, FAST)]
+    edges += [(start + 2e-9 + shift, pin, value, FAST) for pin, value in holder(cell, values, state).items()]
+    now = start + 2.5e-9 + shift
     if values[clk]:
         edges.append((now, clk, 1, FAST))
         now += 0.5e-9
@@ -286,14 +293,14 @@ def flop_run(bench, arc, side, slew, load, settle):
     clk = cell.clock
     high = 0.3e-9 + ramp(slew) + settle
     values = {**rise_data, clk: 0}
-    edges, now = reach(cell, rise_held, values, 0.1e-9)
-    first = now + 0.5e-9
+    edges, now = reach(cell, rise_held, values, 0.1e-9, bench.lead)
+    first = now + bench.lead
     edges += [(first, clk, 1, slew), (first + high, clk, 0, slew)]
     second = first + high + ramp(slew) + 0.3e-9
     if fall_held != cell.ff["next_state"]({**rise_data, cell.state: rise_held}):
         raise CharacteriseError(f"{cell.name}: the rising edge does not leave the state that the falling one needs")
     edges += [(second, pin, value, FAST) for pin, value in fall_data.items()]
-    third = second + ramp(FAST) + 0.5e-9
+    third = second + ramp(FAST) + bench.lead
     stop = third + high
     edges += [(third, clk, 1, slew)]
     start = {**loader(cell, rise_held), clk: 0}
@@ -564,7 +571,7 @@ def pin_runs(bench, pin, base, name):
     runs, windows = [], []
     for slew in SLEWS:
         if cell.kind == "flop":
-            edges, first = reach(cell, held, values, 0.1e-9)
+            edges, first = reach(cell, held, values, 0.1e-9, bench.lead)
             start = {**loader(cell, held), cell.clock: 0}
         else:
             edges, first, start = [], 0.1e-9, dict(values)
@@ -659,7 +666,7 @@ def leakage_runs(bench, states):
                 for (_, _, when), wave in zip(states, waves)]
     edges, windows, now = [], [], 0.1e-9
     for values, held, _ in states:
-        more, now = reach(cell, held, values, now)
+        more, now = reach(cell, held, values, now, bench.lead)
         edges += more
         windows.append((now + 0.8 * SETTLE, now + SETTLE))
         now += SETTLE + 0.1e-9
@@ -738,9 +745,9 @@ def constraint_run(bench, pin, kind, new, case, clock_slew, pin_slew, offset, lo
     side, held, _, _ = case
     clk = cell.clock
     values = {**side, pin: 1 - new, clk: 0}
-    edges, now = reach(cell, held, values, 0.1e-9)
+    edges, now = reach(cell, held, values, 0.1e-9, bench.lead)
     reach_end = now + 0.3e-9
-    middle = reach_end + max(SEARCH[1], -SEARCH[0]) + ramp(pin_slew) + ramp(clock_slew) + 1e-9
+    middle = reach_end + max(bench.search[1], -bench.search[0]) + ramp(pin_slew) + ramp(clock_slew) + 1e-9
     edge_middle = middle - offset if kind == "setup" else middle + offset
     edges.append((edge_middle - ramp(pin_slew) / 2, pin, new, pin_slew))
     edges.append((middle - ramp(clock_slew) / 2, clk, 1, clock_slew))
@@ -799,8 +806,8 @@ def judge(bench, wave, middle, case, reference, balloon=False):
 def constraint_search(bench, pin, kind, new, case, load, name):
     """Bisection of each 3 by 3 point: the least passing offset."""
     points = [(c, p) for c in CONSTRAINT_SLEWS for p in CONSTRAINT_SLEWS]
-    low = [SEARCH[0]] * len(points)
-    high = [SEARCH[1]] * len(points)
+    low = [bench.search[0]] * len(points)
+    high = [bench.search[1]] * len(points)
     reference = [None] * len(points)
 
     def trial(offsets, step):
@@ -903,8 +910,9 @@ def pulse_run(bench, high, case, slew, width, load, settle):
     data, held = case
     clk = cell.clock
     rest = 0 if high else 1
-    edges, now = reach(cell, held, {**data, clk: rest}, 0.1e-9)
-    first = now + PULSE_LEAD + ramp(slew) / 2
+    edges, now = reach(cell, held, {**data, clk: rest}, 0.1e-9, bench.lead)
+    lead = max(PULSE_LEAD, bench.lead)
+    first = now + lead + ramp(slew) / 2
     rise = first - ramp(slew) / 2
     # at the floor the second edge starts where the first ends, to the last bit
     edges.append((rise, clk, 1 - rest, slew))
@@ -914,7 +922,7 @@ def pulse_run(bench, high, case, slew, width, load, settle):
     run = spice.Run(f"{clk} {'high' if high else 'low'} pulse {width:.4g} slew {slew:.3g}",
                     bench.stimulus(start, edges, stop), {output.name: load for output in cell.outputs},
                     stop, CONSTRAINT_STEP)
-    return run, now + PULSE_LEAD / 2
+    return run, now + lead / 2
 
 
 def pulse_judge(bench, wave, case, before):
@@ -996,9 +1004,9 @@ def pulse_table(entry):
 
 
 # ---- cell ----------------------------------------------------------------
-def characterise(cell, netlist, corner, work, workers):
+def characterise(cell, netlist, corner, work, workers, lead=DATA_LEAD, search=SEARCH):
     """Every figure of CELL at CORNER, as a JSON-ready dict in SI units."""
-    bench = Bench(cell, netlist, corner, work)
+    bench = Bench(cell, netlist, corner, work, lead, search)
     result = {"cell": cell.name, "corner": corner.name, "vdd": corner.vdd, "temp": corner.temp,
               "supplies": bench.supplies}
     if cell.kind == "physical":
@@ -1039,6 +1047,14 @@ def main(argv=None):
                         help="TOML file whose [[corner]] entries name the corners")
     parser.add_argument("--out", help="JSON result (default build/char/CORNER/CELL.json)")
     parser.add_argument("-j", "--jobs", type=int, default=1, help="ngspice sessions at once")
+    parser.add_argument("--lead", type=float, default=DATA_LEAD,
+                        help=f"seconds from a flop's data to a clock edge that loads or is measured "
+                             f"(default {DATA_LEAD:g})")
+    # a negative value is given as --search-low=-3e-9, since argparse reads -3e-9 as an option
+    parser.add_argument("--search-low", type=float, default=SEARCH[0],
+                        help=f"seconds from which setup and hold are searched (default {SEARCH[0]:g})")
+    parser.add_argument("--search-high", type=float, default=SEARCH[1],
+                        help=f"seconds up to which setup and hold are searched (default {SEARCH[1]:g})")
     args = parser.parse_args(argv)
 
     describe = args.describe or f"cells/{args.cell}/{args.cell}.yaml"
@@ -1052,11 +1068,16 @@ def main(argv=None):
             raise CharacteriseError(f"no netlist {args.netlist}")
         if args.jobs < 1:
             raise CharacteriseError("-j must be at least 1")
+        if not args.lead >= DATA_LEAD:
+            raise CharacteriseError(f"--lead must be at least {DATA_LEAD:g} s")
+        if not (args.search_low <= SEARCH[0] and args.search_high >= SEARCH[1]):
+            raise CharacteriseError(f"the search must hold {SEARCH[0]:g} s to {SEARCH[1]:g} s")
         if shutil.which("ngspice") is None:
             raise CharacteriseError("ngspice is not on PATH")
         cell = celldesc.load(describe, args.cell)
         corner = spice.load_corner(args.corners, args.corner)
-        result = characterise(cell, args.netlist, corner, work, args.jobs)
+        result = characterise(cell, args.netlist, corner, work, args.jobs, args.lead,
+                              (args.search_low, args.search_high))
     except (CharacteriseError, celldesc.DescriptionError, spice.SpiceError,
             measure.MeasureError) as error:
         print(f"characterise: {args.cell} at {args.corner}: {error}", file=sys.stderr)

@@ -15,7 +15,10 @@ from ivsleep import libparse
 from ivsleep.libparse import numbers
 
 KIT = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__{corner}.lib"
+KIT_LEF = "sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"
+KIT_SPICE = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 SLEW = 0.15
+SITE = 0.46
 
 # ours, arc condition, kit cell, input, output, load in pF
 PAIRS = [
@@ -24,9 +27,9 @@ PAIRS = [
     ("ivsleep_retdff_1", None,              "sky130_fd_sc_hd__dfxtp_1", "CLK", "Q", 0.005),
 ]
 
-# ours, kit cell, clock, data, output, load in pF
+# ours, kit cells, clock, data, output, load in pF
 FLOPS = [
-    ("ivsleep_retdff_1", "sky130_fd_sc_hd__dfxtp_1", "CLK", "D", "Q", 0.005),
+    ("ivsleep_retdff_1", ("sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__sdfbbp_1"), "CLK", "D", "Q", 0.005),
 ]
 
 # Figures are read as ns, pF, pJ and nW, so other units are refused.
@@ -176,7 +179,45 @@ def flop_figures(cell, clock, data, output, load):
             "leakage": number(cell, "cell_leakage_power")}
 
 
-# ---- both libraries ----------------------------------------------
+# ---- width and devices -------------------------------------------
+
+def sites(lef_text, cell):
+    """Width of CELL's LEF macro in placement sites."""
+    macro = re.search(rf"^MACRO {re.escape(cell)}\s*$(.*?)^END {re.escape(cell)}\s*$", lef_text, re.S | re.M)
+    match = macro and re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", macro.group(1), re.M)
+    if not match:
+        raise CompareError(f"{cell}: no SIZE in its LEF")
+    count = float(match.group(1)) / SITE
+    if abs(count - round(count)) > 1e-6 or round(count) < 1:
+        raise CompareError(f"{cell}: width {match.group(1)} um is no whole number of {SITE} um sites")
+    return round(count)
+
+
+def devices(spice_text, cell):
+    """Transistor instances of .subckt CELL, one for each line."""
+    text = re.sub(r"\n\+", " ", spice_text)
+    match = re.search(rf"^\.subckt {re.escape(cell)}\s(.*?)^\.ends", text, re.S | re.M | re.I)
+    if not match:
+        raise CompareError(f"{cell}: no .subckt in its netlist")
+    count = sum(1 for line in match.group(1).splitlines()
+                if line[:1] in "XxMm" and re.search(r"\ssky130_fd_pr__\w*fet\w*(\s|$)", line))
+    if count == 0:
+        raise CompareError(f"{cell}: no transistor in its netlist")
+    return count
+
+
+def density(lef_path, spice_path, cell):
+    """Sites per device of CELL, from the LEF and the netlist that hold it."""
+    texts = []
+    for path in (lef_path, spice_path):
+        try:
+            texts.append(Path(path).read_text())
+        except OSError as error:
+            raise CompareError(f"{cell}: cannot read {path}: {error.strerror}") from None
+    return sites(texts[0], cell) / devices(texts[1], cell)
+
+
+# ---- libraries ---------------------------------------------------
 
 def cells(ours, kit, name, kit_name):
     mine = ours.find("cell", name)
@@ -186,22 +227,36 @@ def cells(ours, kit, name, kit_name):
     return mine, theirs
 
 
-def table(corner, ours_path, kit_path):
-    """Rows of the combinational cells and rows of the flip-flops."""
+def table(ours_path, kit_path, flops_path, layout):
+    """Rows of the combinational cells and rows of the flip-flops.
+
+    The flops of the kit are read from FLOPS_PATH, the Liberty that this
+    project's characteriser wrote for them. LAYOUT gives a cell's sites per
+    device.
+    """
     ours = libparse.read(ours_path)
     kit = libparse.read(kit_path)
-    check_units(ours)
-    check_units(kit)
+    harness = libparse.read(flops_path)
+    for library in (ours, kit, harness):
+        check_units(library)
     rows, flops = [], []
     for name, condition, kit_name, related, output, load in PAIRS:
         mine, theirs = cells(ours, kit, name, kit_name)
-        rows.append((name, kit_name, load, figures(mine, related, output, condition, load),
-                     figures(theirs, related, output, None, load)))
-    for name, kit_name, clock, data, output, load in FLOPS:
-        mine, theirs = cells(ours, kit, name, kit_name)
-        flops.append((name, kit_name, load, flop_figures(mine, clock, data, output, load),
-                      flop_figures(theirs, clock, data, output, load)))
+        rows.append((name, load, figures(mine, related, output, condition, load)))
+        rows.append((short(kit_name), load, figures(theirs, related, output, None, load)))
+    for name, kit_names, clock, data, output, load in FLOPS:
+        for cell_name, library in [(name, ours)] + [(kit_name, harness) for kit_name in kit_names]:
+            cell = library.find("cell", cell_name)
+            if cell is None:
+                raise CompareError(f"{cell_name} is not in its Liberty")
+            found = flop_figures(cell, clock, data, output, load)
+            found["density"] = layout(cell_name)
+            flops.append((short(cell_name), load, found))
     return rows, flops
+
+
+def short(name):
+    return name.replace("sky130_fd_sc_hd__", "hd ")
 
 
 # ---- text --------------------------------------------------------
@@ -211,16 +266,13 @@ COMBINATIONAL = [("Area um2", "area", ".2f"), ("Delay ps", "delay", ".1f"), ("Sl
                  ("Input fF", "input", ".2f")]
 SEQUENTIAL    = [("Area um2", "area", ".2f"), ("CLK to Q ps", "delay", ".1f"),
                  ("D setup ps", "setup", ".1f"), ("Cycle fJ", "energy", ".1f"),
-                 ("Leakage nW", "leakage", ".3g")]
+                 ("Leakage nW", "leakage", ".3g"), ("Sites per device", "density", ".3f")]
 
 
 def render(rows, columns=COMBINATIONAL):
     head = ["Cell", "Load fF"] + [title for title, _, _ in columns]
-    lines = []
-    for name, kit_name, load, mine, theirs in rows:
-        for label, entry in ((name, mine), (kit_name.replace("sky130_fd_sc_hd__", "hd "), theirs)):
-            lines.append([label, f"{load * 1e3:g}"]
-                         + [format(entry[key], form) for _, key, form in columns])
+    lines = [[label, f"{load * 1e3:g}"] + [format(entry[key], form) for _, key, form in columns]
+             for label, load, entry in rows]
     widths = [max(len(row[i]) for row in lines + [head]) for i in range(len(head))]
     rule = "  ".join("=" * width for width in widths)
     text = [rule, "  ".join(h.ljust(w) for h, w in zip(head, widths)).rstrip(), rule]
@@ -232,19 +284,32 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m ivsleep.kitcompare", description=__doc__)
     parser.add_argument("--corner", default="tt_025C_1v80")
     parser.add_argument("--lib", default="lib/ivsleep__{corner}.lib")
+    parser.add_argument("--flops", default="kit/kit_flops__{corner}.lib",
+                        help="Liberty of the kit's flops from make kit")
+    parser.add_argument("--lef", default="lef/{cell}.lef")
+    parser.add_argument("--netlist", default="build/extracted/{cell}.spice",
+                        help="netlist whose transistors are counted (make extract)")
+    parser.add_argument("--table", choices=("both", "logic", "flops"), default="both")
     args = parser.parse_args(argv)
     root = os.environ.get("PDK_ROOT")
+
+    # kit cells are counted in the kit's own LEF and netlist
+    def layout(cell):
+        if cell.startswith("sky130_fd_sc_hd__"):
+            return density(Path(root) / KIT_LEF, Path(root) / KIT_SPICE, cell)
+        return density(args.lef.format(cell=cell), args.netlist.format(cell=cell), cell)
+
     try:
         if not root:
             raise CompareError("PDK_ROOT is not set")
-        rows, flops = table(args.corner, args.lib.format(corner=args.corner),
-                            Path(root) / KIT.format(corner=args.corner))
+        rows, flops = table(args.lib.format(corner=args.corner), Path(root) / KIT.format(corner=args.corner),
+                            args.flops.format(corner=args.corner), layout)
     except (CompareError, libparse.LibertyError) as error:
         print(f"kitcompare: {error}", file=sys.stderr)
         return 1
-    print(render(rows))
-    print()
-    print(render(flops, SEQUENTIAL))
+    printed = {"logic": [render(rows)], "flops": [render(flops, SEQUENTIAL)]}
+    printed["both"] = printed["logic"] + printed["flops"]
+    print("\n\n".join(printed[args.table]))
     return 0
 
 

@@ -15,6 +15,11 @@ from ivsleep.spice import TEMPLATES
 
 NS, PF, PJ, NW = 1e9, 1e12, 1e12, 1e9
 
+# header words of the library's own Liberty and of the kit's flops
+ORIGINS = {"library": {"title": "ivsleep cells", "maker": "make lib", "extractor": "signoff extract"},
+           "kit":     {"title": "kit cells for comparison", "maker": "make kit",
+                       "extractor": "kit/extract.tcl"}}
+
 
 class LibertyWriteError(ValueError):
     pass
@@ -181,7 +186,7 @@ def cell_view(cell, result, cell_area):
 
 
 # ---- library -------------------------------------------------------------
-def write(corner, cells, results, areas, out, command):
+def write(corner, cells, results, areas, out, command, origin="library"):
     voltages = {}
     for cell, result in zip(cells, results):
         for name, volts in sorted(result["supplies"].items()):
@@ -191,6 +196,7 @@ def write(corner, cells, results, areas, out, command):
             raise LibertyWriteError(f"{cell.name}: results are of {result['corner']}, not {corner.name}")
     text = TEMPLATES.get_template("library.lib.j2").render(
         file=Path(out).name, library=Path(out).stem, corner=corner, command=command,
+        origin=ORIGINS[origin],
         voltages={name: number(volts) for name, volts in sorted(voltages.items())},
         max_transition=number(MAX_TRANSITION * NS), pushout=round(PUSHOUT * 100),
         cells=[cell_view(cell, result, cell_area)
@@ -208,6 +214,8 @@ def main(argv=None):
     parser.add_argument("--describe", default="cells/{cell}/{cell}.yaml")
     parser.add_argument("--lef", default="lef/{cell}.lef")
     parser.add_argument("--corners", default="signoff/ivsleep.limits.toml")
+    parser.add_argument("--origin", choices=sorted(ORIGINS), default="library",
+                        help="whose cells, for the file's header")
     args = parser.parse_args(argv)
     command = " ".join(["python -m ivsleep.liberty"] + list(argv if argv is not None else sys.argv[1:]))
     try:
@@ -222,7 +230,7 @@ def main(argv=None):
             except (OSError, ValueError) as error:
                 raise LibertyWriteError(f"cannot read results {path}: {error}") from error
             areas.append(area(args.lef.format(cell=name), name))
-        write(corner, cells, results, areas, args.out, command)
+        write(corner, cells, results, areas, args.out, command, args.origin)
     except (LibertyWriteError, celldesc.DescriptionError, spice.SpiceError, KeyError) as error:
         print(f"liberty: {error}", file=sys.stderr)
         return 1

@@ -5,6 +5,7 @@
 
 import json
 import math
+import os
 import re
 import subprocess
 import tomllib
@@ -70,6 +71,62 @@ def test_capacitance_and_leakage(switchbuf):
 
 def test_arc_is_positive_unate(switchbuf):
     assert switchbuf["outputs"]["Y"]["arcs"][0]["sense"] == "positive_unate"
+
+
+# ---- tied and open pins -----------------------------------------------------
+@pytest.fixture(scope="module")
+def gatedbuf(tmp_path_factory):
+    return characterised(tmp_path_factory, "gatedbuf")
+
+
+# EN tied high adds a second 1 kohm switch to the pull-up alone
+def test_tied_pin_doubles_only_the_rising_delay(gatedbuf):
+    arc = gatedbuf["outputs"]["Y"]["arcs"][0]
+    tau = RESISTANCE * arc["index_2"][4]
+    assert arc["cell_rise"][2][4] == pytest.approx(2 * tau * math.log(2), rel=0.05)
+    assert arc["cell_fall"][2][4] == pytest.approx(tau * math.log(2), rel=0.05)
+    assert set(gatedbuf["pins"]) == {"A"} and set(gatedbuf["outputs"]) == {"Y"}
+
+
+def test_tied_pin_is_wired_to_its_rail(tmp_path):
+    cell = celldesc.load(CASES / "gatedbuf.yaml")
+    corner = spice.load_corner(CORNERS, "tt_025C_1v80")
+    bench = characterise.Bench(cell, CASES / "gatedbuf.spice", corner, tmp_path)
+    assert bench.session(1e-4).ports == ["A", "VPWR", "VGND", "VPWR", "Y", "YB"]
+
+
+def test_pin_tied_to_the_wrong_rail_fails(tmp_path, capsys):
+    describe = tmp_path / "gatedbuf.yaml"
+    describe.write_text((CASES / "gatedbuf.yaml").read_text().replace("{EN: VPWR}", "{EN: VGND}"))
+    assert run_main(tmp_path, CASES / "gatedbuf.spice", describe, "gatedbuf") == 1
+    assert "probe, A to Y with no other input, load 10 fF: no whole output edge" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("change, found", [
+    (("{EN: VPWR}", "{EN: VDDX}"),          "tied must map each pin to a pg pin"),
+    (("{EN: VPWR}", "[EN]"),                "tied must map each pin to a pg pin"),
+    (("{EN: VPWR}", "{EN: VPWR, A: VGND}"), "pin A is described twice"),
+    (("[YB]", "[YB, Y]"),                   "pin Y is described twice"),
+    (("[YB]", "[YB, EN]"),                  "pin EN is described twice"),
+    (("[YB]", "YB"),                        "open must list pin names"),
+])
+def test_tied_and_open_description_errors(tmp_path, change, found):
+    path = tmp_path / "gatedbuf.yaml"
+    path.write_text((CASES / "gatedbuf.yaml").read_text().replace(*change))
+    with pytest.raises(celldesc.DescriptionError, match=found):
+        celldesc.load(path)
+
+
+@pytest.mark.parametrize("change, found", [
+    (("open: [YB]\n", ""),                  "netlist pin YB is not described"),
+    (("{EN: VPWR}", "{EN: VPWR, EX: VPWR}"), "the netlist has no pin EX"),
+])
+def test_tied_and_open_pins_must_match_the_netlist(tmp_path, change, found):
+    path = tmp_path / "gatedbuf.yaml"
+    path.write_text((CASES / "gatedbuf.yaml").read_text().replace(*change))
+    cell = celldesc.load(path)
+    with pytest.raises(celldesc.DescriptionError, match=found):
+        celldesc.check_ports(cell, spice.subckt_ports(CASES / "gatedbuf.spice", "gatedbuf"))
 
 
 # ---- the weak NAND -----------------------------------------------------------
@@ -329,6 +386,70 @@ def test_constraint_error_names_constraints_arc_and_load(tmp_path, monkeypatch):
     with pytest.raises(characterise.StageError) as error:
         characterise.constraint_search(bench, "D", "setup", 1, case, 1.81e-15, "setup.D.rise.0")
     assert str(error.value).startswith("constraints, D setup rising against CLK with RETN=1 IQ=0, load 1.81 fF: ")
+
+
+# ---- data lead before a clock edge -------------------------------------------
+KIT_DFF = Path("kit/sky130_fd_sc_hd__dfxtp_1.yaml")
+
+
+def kit_bench(tmp_path, lead):
+    netlist = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    corner = spice.load_corner(CORNERS, "tt_025C_1v80")
+    return characterise.Bench(celldesc.load(KIT_DFF), netlist, corner, tmp_path, lead)
+
+
+# The clock starts its ramp LEAD after D's ramp ends, at the loading pulse
+# and at both measured edges.
+@pytest.mark.parametrize("lead", [characterise.DATA_LEAD, 2e-9])
+def test_clock_edges_follow_the_data_by_the_lead(tmp_path, lead):
+    bench = kit_bench(tmp_path, lead)
+    arc = characterise.flop_arcs(bench.cell)[0]
+    run, windows = characterise.flop_run(bench, arc, arc["sides"][0], 150e-12, 5e-15, 1e-9)
+    data = clock_crossings(run.pwl["D"], VDD / 2)
+    clock = clock_crossings(run.pwl["CLK"], VDD / 2)
+    fast = characterise.ramp(characterise.FAST)
+    measured = [start for start, _, _ in windows]
+    assert len(measured) == 2
+    for start in measured:
+        last_data = max(time for time in data if time < start)
+        assert start - last_data == pytest.approx(fast / 2 + lead, abs=1e-15)
+    loading = clock[0] - fast / 2
+    assert loading == pytest.approx(0.1e-9 + lead, abs=1e-15)
+
+
+def test_lead_just_under_the_default_fails(tmp_path, capsys):
+    code = characterise.main(["--cell", "switchbuf", "--netlist", str(CASES / "switchbuf.spice"),
+                              "--describe", str(CASES / "switchbuf.yaml"), "--corner", "tt_025C_1v80",
+                              "--out", str(tmp_path / "out.json"), "--lead", "4.99e-10"])
+    assert code == 1
+    assert "--lead must be at least 5e-10 s" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("search", [("--search-low=-0.999e-9", "--search-high=1.5e-9"),
+                                    ("--search-low=-1e-9", "--search-high=1.499e-9"),
+                                    ("--search-low=1.5e-9", "--search-high=-1e-9")])
+def test_search_narrower_than_the_default_fails(tmp_path, capsys, search):
+    code = characterise.main(["--cell", "switchbuf", "--netlist", str(CASES / "switchbuf.spice"),
+                              "--describe", str(CASES / "switchbuf.yaml"), "--corner", "tt_025C_1v80",
+                              "--out", str(tmp_path / "out.json"), *search])
+    assert code == 1
+    assert "the search must hold -1e-09 s to 1.5e-09 s" in capsys.readouterr().err
+
+
+# The ends of a wider search are tried first, at every point of the table.
+def test_constraint_search_starts_at_the_bench_s_ends(tmp_path, monkeypatch):
+    bench = kit_bench(tmp_path, 2e-9)
+    bench.search = (-3e-9, 3e-9)
+    offsets = []
+
+    def stop_after_the_ends(name, runs, reltol=1e-4):
+        offsets.append({float(run.label.split("offset ")[1]) for run in runs})
+        raise spice.SpiceError(f"stand-in stops at {name}")
+    monkeypatch.setattr(bench, "run", stop_after_the_ends)
+    case = characterise.constraint_cases(bench.cell, "D", "hold", 0)[0]
+    with pytest.raises(characterise.StageError, match="stand-in stops at hold.D.fall.0.high"):
+        characterise.constraint_search(bench, "D", "hold", 0, case, 1e-15, "hold.D.fall.0")
+    assert offsets == [{3e-9}]
 
 
 # ---- inputs that must fail ---------------------------------------------------

@@ -3,6 +3,9 @@
 # ------------------------------------------------------------------
 """Table reading and figures against hand values, worst picks, and the failures of the comparison."""
 
+import os
+from pathlib import Path
+
 import pytest
 
 from ivsleep import kitcompare, libparse
@@ -75,8 +78,15 @@ def test_buffer_delay_and_slew_are_the_slower_edge(rise, fall):
 
 
 # ---- flip-flops --------------------------------------------------
-def flop(delay=(0.36, 0.43), setup=(0.04, 0.08), drop=(), units=UNITS, **index):
-    """A flop whose every table is flat, so any point inside reads its value."""
+def flop(*args, **kwargs):
+    return libparse.parse(flop_text(*args, **kwargs))
+
+
+def flop_text(delay=(0.36, 0.43), setup=(0.04, 0.08), drop=(), units=UNITS, cells=None, **index):
+    """A library of flops whose every table is flat, so any point inside reads its value.
+
+    CELLS maps each cell's name to its area; the default is one cell dff.
+    """
     q_load = index.get("q_load", "0.001, 0.1")
     setup_slew = index.get("setup_slew", "0.01, 1.5")
     d_slew = index.get("d_slew", "0.01, 1.5")
@@ -98,16 +108,15 @@ def flop(delay=(0.36, 0.43), setup=(0.04, 0.08), drop=(), units=UNITS, **index):
                      f'{grid("fall_power", 0.020, index_2=q_load)} }}',
     }
     kept = {key: ("" if key in drop else text) for key, text in groups.items()}
-    text = f"""library (flops) {{ {units}
-  cell (dff) {{
-    area : 20.5;
+    body = "".join(f"""
+  cell ({name}) {{
+    area : {area};
     cell_leakage_power : 3.5;
     pin (CLK) {{ direction : input; {kept["clk_power"]} }}
     pin (D) {{ direction : input; {kept["d_power"]} {kept["setup"]} {kept["hold"]} }}
     pin (Q) {{ direction : output; {kept["q_timing"]} {kept["q_power"]} }}
-  }}
-}}"""
-    return libparse.parse(text)
+  }}""" for name, area in (cells or {"dff": 20.5}).items())
+    return f"library (flops) {{ {units}{body}\n}}\n"
 
 
 def flop_figures(library):
@@ -178,11 +187,128 @@ def test_other_units_fail(units):
     kitcompare.check_units(flop())
 
 
+# ---- sites per device --------------------------------------------
+LEF = """MACRO wide_1
+  CLASS CORE ;
+  SIZE {width} BY 2.720 ;
+END wide_1
+"""
+
+NETLIST = """.subckt wide_1 A VGND VNB VPB VPWR Y
+X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+X1 Y A VPWR VPB
++ sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+X2 VGND A sky130_fd_pr__diode_pw2nd_05v5 area=0.1 pj=1.2
+C0 A VGND 0.5f
+.ends
+"""
+
+
+@pytest.mark.parametrize("width, count", [("7.360", 16), ("0.460", 1), ("14.26", 31)])
+def test_sites_of_a_whole_width(width, count):
+    assert kitcompare.sites(LEF.format(width=width), "wide_1") == count
+
+
+@pytest.mark.parametrize("width", ["7.361", "7.359", "0.000"])
+def test_width_off_the_site_grid_fails(width):
+    with pytest.raises(kitcompare.CompareError, match="no whole number"):
+        kitcompare.sites(LEF.format(width=width), "wide_1")
+
+
+def test_devices_are_transistors_only():
+    # the diode and the capacitor are no devices, the continued pfet is one
+    assert kitcompare.devices(NETLIST, "wide_1") == 2
+
+
+@pytest.mark.parametrize("text, cell", [(NETLIST, "narrow_1"), (LEF.format(width="7.36"), "wide_1"),
+                                        (NETLIST.replace("sky130_fd_pr__nfet_01v8", "nmos")
+                                         .replace("sky130_fd_pr__pfet_01v8_hvt", "pmos"), "wide_1")])
+def test_netlist_without_devices_fails(text, cell):
+    with pytest.raises(kitcompare.CompareError):
+        kitcompare.devices(text, cell)
+
+
+@pytest.mark.parametrize("text, cell", [
+    (LEF.format(width="7.36"), "wide"),
+    (LEF.format(width="7.36").replace("wide_1", "bare_1").replace("  SIZE 7.36 BY 2.720 ;\n", "")
+     + LEF.format(width="7.36"), "bare_1"),
+])
+def test_lef_without_the_macro_or_its_size_fails(text, cell):
+    with pytest.raises(kitcompare.CompareError, match="no SIZE"):
+        kitcompare.sites(text, cell)
+
+
+def test_density_is_sites_over_devices(tmp_path):
+    (tmp_path / "wide_1.lef").write_text(LEF.format(width="1.38"))
+    (tmp_path / "wide_1.spice").write_text(NETLIST)
+    assert kitcompare.density(tmp_path / "wide_1.lef", tmp_path / "wide_1.spice", "wide_1") == pytest.approx(1.5)
+    with pytest.raises(kitcompare.CompareError, match="cannot read"):
+        kitcompare.density(tmp_path / "wide_1.lef", tmp_path / "none.spice", "wide_1")
+
+
+# Hand counts of the kit's LEF and netlist: 7.36 um and 14.26 um wide,
+# 24 and 48 transistors.
+@pytest.mark.parametrize("cell, hand", [("sky130_fd_sc_hd__dfxtp_1", 16 / 24),
+                                        ("sky130_fd_sc_hd__sdfbbp_1", 31 / 48)])
+def test_kit_flop_density_by_hand(cell, hand):
+    root = Path(os.environ["PDK_ROOT"])
+    found = kitcompare.density(root / kitcompare.KIT_LEF, root / kitcompare.KIT_SPICE, cell)
+    assert found == pytest.approx(hand, rel=1e-9)
+
+
+# ---- which Liberty each flop is read from ----------------------------
+def test_kit_flops_come_from_the_harness_liberty(tmp_path, monkeypatch):
+    monkeypatch.setattr(kitcompare, "PAIRS", [])
+    ours = tmp_path / "ours.lib"
+    kit = tmp_path / "kit.lib"
+    harness = tmp_path / "harness.lib"
+    ours.write_text(flop_text(cells={"ivsleep_retdff_1": 137.6}))
+    kit.write_text(flop_text(cells={"sky130_fd_sc_hd__dfxtp_1": 1.0, "sky130_fd_sc_hd__sdfbbp_1": 2.0}))
+    harness.write_text(flop_text(cells={"sky130_fd_sc_hd__dfxtp_1": 20.0, "sky130_fd_sc_hd__sdfbbp_1": 38.8}))
+    layout = {"ivsleep_retdff_1": 1.5, "sky130_fd_sc_hd__dfxtp_1": 0.25, "sky130_fd_sc_hd__sdfbbp_1": 0.75}
+    _, flops = kitcompare.table(ours, kit, harness, layout.get)
+    assert [(label, found["area"], found["density"]) for label, _, found in flops] == [
+        ("ivsleep_retdff_1", 137.6, 1.5), ("hd dfxtp_1", 20.0, 0.25), ("hd sdfbbp_1", 38.8, 0.75)]
+    text = kitcompare.render(flops, kitcompare.SEQUENTIAL)
+    row = next(line for line in text.splitlines() if line.startswith("hd sdfbbp_1"))
+    assert "Sites per device" in text and row.split()[2:4] == ["5", "38.80"] and row.split()[-1] == "0.750"
+
+
+@pytest.mark.parametrize("harness_cells, units", [
+    ({"sky130_fd_sc_hd__dfxtp_1": 20.0}, UNITS),
+    ({"sky130_fd_sc_hd__dfxtp_1": 20.0, "sky130_fd_sc_hd__sdfbbp_1": 38.8}, UNITS.replace('"1nW"', '"1pW"')),
+])
+def test_harness_liberty_short_of_a_flop_or_in_other_units_fails(tmp_path, monkeypatch, harness_cells, units):
+    monkeypatch.setattr(kitcompare, "PAIRS", [])
+    ours = tmp_path / "ours.lib"
+    harness = tmp_path / "harness.lib"
+    ours.write_text(flop_text(cells={"ivsleep_retdff_1": 137.6}))
+    harness.write_text(flop_text(units=units, cells=harness_cells))
+    with pytest.raises(kitcompare.CompareError):
+        kitcompare.table(ours, ours, harness, lambda cell: 1.0)
+
+
+def test_missing_harness_liberty_fails(capsys):
+    assert kitcompare.main(["--flops", "build/nokit/kit_flops__{corner}.lib"]) == 1
+    assert "kitcompare:" in capsys.readouterr().err
+
+
 # ---- the committed Liberty beside the kit's ----------------------
 @pytest.mark.parametrize("corner", ["tt_025C_1v80", "ss_100C_1v60"])
 def test_committed_tables_print(corner, capsys):
     assert kitcompare.main(["--corner", corner]) == 0
     text = capsys.readouterr().out
-    assert "CLK to Q ps" in text and "hd dfxtp_1" in text
-    assert "ivsleep_aobuf_8" in text.split("\n\n")[0]
-    assert "ivsleep_retdff_1" in text.split("\n\n")[1]
+    combinational, flops = text.split("\n\n")
+    assert "ivsleep_aobuf_8" in combinational and "hd dfxtp_1" in combinational
+    assert "CLK to Q ps" in flops and "Sites per device" in flops
+    assert [line.split()[0] for line in flops.splitlines() if not line.startswith(("=", "Cell"))] == [
+        "ivsleep_retdff_1", "hd", "hd"]
+    assert "hd dfxtp_1" in flops and "hd sdfbbp_1" in flops
+
+
+@pytest.mark.parametrize("choice, first", [("logic", "ivsleep_aobuf_8"), ("flops", "ivsleep_retdff_1")])
+def test_one_table_alone(choice, first, capsys):
+    assert kitcompare.main(["--table", choice]) == 0
+    text = capsys.readouterr().out
+    assert "\n\n" not in text.strip()
+    assert text.splitlines()[3].split()[0] == first

@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------
 """Max capacitance, the setup definition, the cycle energy and the Verilog delays, each checked once."""
 
+import os
 import re
 import subprocess
 from pathlib import Path
@@ -120,6 +121,41 @@ def test_cycle_energy_matches_a_clocked_run(tmp_path):
     assert name == "ivsleep_retdff_1" and load == pytest.approx(5e-3)
     liberty = kitcompare.flop_figures(cell_group("tt_025C_1v80", name), clock, data, output, load)
     assert float(found["e_cycle_fj"]) == pytest.approx(liberty["energy"], rel=0.10)
+
+
+# ---- kit flops' cycle energy against a second simulation ---------------------------
+# Both kit flops are extracted afresh by kit/extract.tcl and clocked in one
+# deck, each on its own supplies, and set beside the committed Liberty that
+# make kit wrote.
+KIT_DECK = Path("tests/cases/char/kitflop_energy.sp")
+KIT_LIB = Path("kit/kit_flops__tt_025C_1v80.lib")
+
+
+def extract_kit(cell, folder):
+    result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(Path("tech/ivsleep.magicrc").resolve()),
+                             str(Path("kit/extract.tcl").resolve())], cwd=folder, env={**os.environ, "CELL": cell},
+                            capture_output=True, text=True, timeout=120)
+    netlist = folder / f"{cell}.spice"
+    assert "EXTRACTED" in result.stdout and netlist.exists(), result.stdout[-2000:] + result.stderr[-2000:]
+    return netlist
+
+
+def test_kit_cycle_energy_matches_a_clocked_run(tmp_path):
+    deck = KIT_DECK.read_text()
+    name, kit_names, clock, data, output, load = kitcompare.FLOPS[0]
+    for cell in kit_names:
+        deck = deck.replace(f"build/kit/extracted/{cell}.spice", str(extract_kit(cell, tmp_path)))
+    (tmp_path / KIT_DECK.name).write_text(deck)
+    result = subprocess.run(["ngspice", "-b", KIT_DECK.name, str(TYPICAL.resolve())], cwd=tmp_path,
+                            capture_output=True, text=True, timeout=300)
+    found = dict(re.findall(r"(?m)^(toggles_[12]|e_cycle_[12]_fj) = (\S+)$", result.stdout))
+    assert result.returncode == 0 and len(found) == 4, result.stdout[-3000:] + result.stderr[-3000:]
+
+    library = libparse.read(KIT_LIB)
+    for number, cell in enumerate(kit_names, 1):
+        assert float(found[f"toggles_{number}"]) == 4, f"Q of {cell} did not take D in every measured cycle"
+        liberty = kitcompare.flop_figures(library.find("cell", cell), clock, data, output, load)
+        assert float(found[f"e_cycle_{number}_fj"]) == pytest.approx(liberty["energy"], rel=0.10), cell
 
 
 # ---- header leakage against a single-device run ------------------------------------

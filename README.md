@@ -19,6 +19,7 @@ command below installs the Python packages that it needs with pip.
 | `make`       | builds every view of the library into build/ |
 | `make lib`   | characterises every cell at tt and ss into build/lib, and writes the Verilog models into build/verilog |
 | `make block` | places and routes the power-gated block into build/block, with its GDS, figures and a picture |
+| `make kit`   | extracts and characterises the kit flops that doc/characterisation.rst section 6 compares, into build/kit; `make kit-update` copies their Liberty into kit/ |
 | `make check` | builds the views, extracts and characterises the cells, builds the block, runs pytest and runs `signoff run signoff/ivsleep.toml` whole |
 
 `make check` is the test command, and .ci/run calls it. It prints the time
@@ -46,6 +47,7 @@ The folders are given in the following table.
 | lib/       | Liberty at tt_025C_1v80 and ss_100C_1v60, written by ivsleep/liberty.py |
 | verilog/   | Verilog models, written from the typical Liberty and the cell descriptions by ivsleep/verilog.py |
 | signoff/   | sign-off configuration, locked limits, generated spec rows, pending list |
+| kit/       | extraction script, descriptions and Liberty of the kit flops that doc/characterisation.rst, section 6, compares |
 | tests/     | pytest, tests/cases/ (decks and inputs written here), tests/faults/ (fault patches and planted test bugs) |
 | doc/       | design review table, hand checks, block report, characterisation, use in OpenROAD and Yosys |
 
