@@ -4,13 +4,13 @@
 # ------------------------------------------------------------------
 set -eu
 
-if [ $# -ne 2 ]; then
-    echo "usage: tech/netlist.sh CELL OUTDIR" >&2
+if [ $# -ne 2 ] && [ $# -ne 3 ]; then
+    echo "usage: tech/netlist.sh CELL OUTDIR [SCHEMATIC]" >&2
     exit 2
 fi
 cell=$1
 root=$(cd "$(dirname "$0")/.." && pwd)
-schematic=$root/cells/$cell/$cell.sch
+schematic=${3:-$root/cells/$cell/$cell.sch}
 
 if [ ! -f "$schematic" ]; then
     echo "netlist.sh: no schematic $schematic" >&2

@@ -45,6 +45,23 @@ def test_a_garbled_scale_is_refused(text):
         estimate.parse_scale(text)
 
 
+def test_one_net_scales_its_own_capacitors():
+    text = estimate.scaled(NETLIST, 1.0, 1.0, nets=[estimate.parse_net("db:0")])
+    assert "Cw0 db VGND 0\n" in text
+    assert "Cw0 db VGND 2e-15" in estimate.scaled(NETLIST, 1.0, 1.0, nets=[estimate.parse_net("m1:0")])
+
+
+def test_device_and_net_factors_apply_together():
+    text = estimate.scaled(NETLIST, 1.0, 1.0, [estimate.parse_scale("D::2")], [estimate.parse_net("db:0.5")])
+    assert "w=2 l=0.15" in text and "Cw0 db VGND 1e-15" in text
+
+
+@pytest.mark.parametrize("text", ["db", "db:x", ":0.5", "db:-1"])
+def test_a_garbled_net_factor_is_refused(text):
+    with pytest.raises(estimate.EstimateError):
+        estimate.parse_net(text)
+
+
 def test_a_garbled_capacitor_is_refused():
     with pytest.raises(estimate.EstimateError):
         estimate.scaled(NETLIST.replace("2e-15", "two"), 1.0, 1.0)

@@ -5,10 +5,11 @@
 """Runs the schematic retention deck on an extracted RETDFF_1 whose wiring and junctions are scaled.
 
     python3 cells/ivsleep_retdff_1/study/estimate.py EXTRACTED.spice OUTDIR
-        [--wire K] [--junction J] [--scale GATE:NET,...:FACTOR ...] [--part d|retn]
-        [--corner ss_100C_1v60]
+        [--wire K] [--junction J] [--scale GATE:NET,...:FACTOR ...] [--net NET:FACTOR ...]
+        [--part d|retn] [--corner ss_100C_1v60]
 
-Every wiring capacitor is multiplied by K, every junction area and
+Every wiring capacitor is multiplied by K, and one that touches NET by
+FACTOR as well, every junction area and
 perimeter by J, and the width of each device whose gate is GATE (and
 whose drain or source is one of the NETs, where any are given) by
 FACTOR. The D part prints clk_to_q_ps, d_setup_ps and d_hold_ps, the
@@ -47,8 +48,21 @@ def parse_scale(text):
     return parts[0], nets, factor
 
 
-def scaled(netlist, wire, junction, scales=()):
+def parse_net(text):
+    """NET:FACTOR."""
+    net, _, factor = text.partition(":")
+    try:
+        value = float(factor)
+    except ValueError:
+        raise EstimateError(f"cannot read net factor '{text}'") from None
+    if not net or value < 0:
+        raise EstimateError(f"cannot read net factor '{text}'")
+    return net, value
+
+
+def scaled(netlist, wire, junction, scales=(), nets=()):
     """The extracted subcircuit with its capacitors and devices scaled."""
+    nets = dict(nets)
     out = []
     devices = 0
     for line in netlist.splitlines():
@@ -60,6 +74,8 @@ def scaled(netlist, wire, junction, scales=()):
                 value = float(fields[3]) * wire
             except ValueError:
                 raise EstimateError(f"cannot read capacitor line: {line}") from None
+            for net in fields[1:3]:
+                value *= nets.get(net, 1.0)
             fields[3] = f"{value:g}"
             line = " ".join(fields)
         elif line.startswith("X") and "=" in line:
@@ -67,8 +83,8 @@ def scaled(netlist, wire, junction, scales=()):
                 raise EstimateError(f"cannot read device line: {line}")
             drain, gate, source = fields[1:4]
             factor = 1.0
-            for scale_gate, nets, scale in scales:
-                if gate == scale_gate and (not nets or {drain, source} & nets):
+            for scale_gate, scale_nets, scale in scales:
+                if gate == scale_gate and (not scale_nets or {drain, source} & scale_nets):
                     factor *= scale
 
             def rescale(match):
@@ -119,6 +135,7 @@ def main(argv=None):
     parser.add_argument("--wire", type=float, default=1.0)
     parser.add_argument("--junction", type=float, default=1.0)
     parser.add_argument("--scale", action="append", default=[])
+    parser.add_argument("--net", action="append", default=[])
     parser.add_argument("--part", choices=sorted(PHASES), default="d")
     parser.add_argument("--corner", default="ss_100C_1v60")
     args = parser.parse_args(argv)
@@ -127,7 +144,8 @@ def main(argv=None):
     outdir = Path(args.outdir)
     outdir.mkdir(parents=True, exist_ok=True)
     netlist = Path(args.extracted).read_text()
-    (outdir / "cells.inc").write_text(stand_ins(scaled(netlist, args.wire, args.junction, scales)))
+    nets = [parse_net(item) for item in args.net]
+    (outdir / "cells.inc").write_text(stand_ins(scaled(netlist, args.wire, args.junction, scales, nets)))
     (outdir / "deck.sp").write_text(deck(args.part))
     corner = ROOT / "tests" / "cases" / "spec" / f"{args.corner}.inc"
     if not corner.exists():

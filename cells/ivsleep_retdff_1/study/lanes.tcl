@@ -363,6 +363,9 @@ for {set i 1} {$i < $count} {incr i} {
     }
 
     lappend xs $x
+    if {[info exists env(STEPS)]} {
+        puts "step $i [lrange [lindex $lanes $i 0] 0 2] [format %.3f [expr {$x - [lindex $xs end-1]}]]"
+    }
 }
 # past the last lane, the diffusion and the threshold implants clear
 # the cell edge
