@@ -5,7 +5,10 @@ still run fast. It holds header switches, always-on buffers, a retention
 flip-flop and the plain, forced-stack and sleepy-stack logic behind them, on
 a 16-track row of its own (site ivsleep_16t, 0.46 um by 5.44 um). Every cell
 is drawn by a Magic Tcl generator from the row template and has an xschem
-schematic.
+schematic. VDD (the true supply) and KVDD (the always-on supply) must both be
+up whenever either is, with KVDD within 5% of VDD, because every PMOS body
+sits in the N-well on VDD and the headers, not VDD, switch a domain off for
+retention.
 
 ## 1. Set-up
 
